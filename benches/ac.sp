@@ -1,0 +1,50 @@
+* ac: loop gain of the follower, broken at inn
+
+.include $ROOT/spice/buffer.spice
+.include $ROOT/benches/include/harness.spice
+
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+xdrive en init vddd 0 static_drive
+
+* input at mid-rail through the source impedance
+vin in_src 0 {vdd/2}
+rin in_src inp 100k
+
+* loop broken at inn: DC closed through lbreak, test signal through cinject
+xdut vdda 0 inp inn out en init vddd buffer_loaded
+lbreak out inn 1e15
+cinject test inn 1e3
+vtest test 0 0 ac 1
+
+* thermal voltage at the bench temperature
+but ut 0 v = 8.617333e-5 * (temper + 273.15)
+
+.control
+set num_threads=1
+op
+let x = v(xdut.xbuffer.xcore.x)
+let gp_error = 1e3 * (v(xdut.xbuffer.xcore.xoutput.gp) - v(xdut.xbuffer.xcore.vqp))
+let x_low_margin = 1e3 * (x - 8 * v(ut))
+let x_high_margin = 1e3 * (v(vdda) - 8 * v(ut) - x)
+let idd = -1e9 * i(vdda)
+echo "x_v = $&x"
+echo "x_low_margin_mv = $&x_low_margin"
+echo "x_high_margin_mv = $&x_high_margin"
+echo "gp_minus_vqp_mv = $&gp_error"
+echo "idd_na = $&idd"
+
+ac dec 20 0.01 1meg
+let loop = -v(out) / v(inn)
+let loop_db = db(loop)
+let loop_phase = 180 / pi * cph(loop)
+meas ac gain_db find loop_db at=0.01
+meas ac f_unity when loop_db=0 fall=1
+meas ac phase_unity find loop_phase when loop_db=0 fall=1
+let gbw_khz = f_unity / 1000
+let pm_deg = 180 + phase_unity
+echo "gbw_khz = $&gbw_khz"
+echo "pm_deg = $&pm_deg"
+.endc
+
+.end

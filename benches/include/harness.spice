@@ -1,0 +1,48 @@
+*------------------------------------------------------------------------------
+* harness.spice  bench surroundings of the buffer
+*------------------------------------------------------------------------------
+
+* Reference current: an NMOS mirror of the bench draws iref out of the pin
+.subckt iref_sink iref vssa vddd
+iref_in vddd ref {iref}
+xdiode ref ref vssa vssa sg13_lv_nmos w=1u l=10u ng=1
+xsink iref ref vssa vssa sg13_lv_nmos w=1u l=10u ng=1
+.ends iref_sink
+
+* 1.2 V drive of en and init through kit inverters, for benches without the sequencer
+.subckt static_drive en init vddd vssa
+ven_b en_b vssa 0
+vinit_b init_b vssa {vddd}
+xen en en_b vddd vssa sg13g2_inv_1
+xinit init init_b vddd vssa sg13g2_inv_1
+.ends static_drive
+
+* Sequencer in Icarus through d_cosim, clocked by the 32.768 kHz bench clock
+* The clock stops at t_clock_stop: each edge costs many time steps, and the logic is idle once ready is up.
+.subckt sequencer_drive en_req en init ready vddd vssa
+vclock clock_raw vssa pulse(0 {vddd} {t_clock/2} 200n 200n {t_clock/2-200n} {t_clock})
+vclock_gate clock_gate vssa pwl(0 1 {t_clock_stop} 1 {t_clock_stop+1u} 0)
+bclock clock_src vssa v = v(clock_raw) * v(clock_gate)
+rclock clock_src clock 10k
+cclock clock vssa 20f
+vreset reset_src vssa pwl(0 0 2u 0 2.2u {vddd})
+rreset reset_src reset_n 10k
+rrequest en_req request 10k
+aclock [clock] [clock_d] clock_bridge
+.model clock_bridge adc_bridge in_low={vddd/2} in_high={vddd/2}
+ainputs [reset_n request] [reset_d request_d] input_bridge
+.model input_bridge adc_bridge in_low={0.3*vddd} in_high={0.7*vddd}
+asequencer [clock_d reset_d request_d] [~en_bd ~init_bd ready_d] wake_seq_vvp
+.model wake_seq_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/wake_seq.vvp"]
+aoutputs [en_bd init_bd ready_d] [en_b init_b ready] output_bridge
+.model output_bridge dac_bridge out_low=0 out_high={vddd} t_rise=20n t_fall=20n
+xen en en_b vddd vssa sg13g2_inv_1
+xinit init init_b vddd vssa sg13g2_inv_1
+.ends sequencer_drive
+
+* The buffer with its own reference sink and the 5 pF load of the next stage
+.subckt buffer_loaded vdda vssa inp inn out en init vddd
+xref iref vssa vddd iref_sink
+xbuffer vdda vssa inp inn out iref en init buffer
+cload out vssa 5p
+.ends buffer_loaded

@@ -1,0 +1,193 @@
+#!/usr/bin/env python3
+#------------------------------------------------------------------------------
+# wake_measure.py  settling and ready times of the wake bench
+#------------------------------------------------------------------------------
+"""Reads the table that the wake bench writes and prints its figures.
+
+The table has one time column and named columns: en_req, en, ready, init, and
+for each device under test k: out_k, and optionally x_k, vqn_k, gp_k, vqp_k.
+Every wake-up starts at a rising edge of en_req and ends where en falls, or at
+the end of the run. Its settled value is the mean of out over the last
+SETTLED_WINDOW of that span.
+"""
+
+import math
+import os
+import sys
+
+SETTLED_WINDOW = 20e-6
+TOLERANCE = 0.01
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_table(path):
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: no data")
+    names = lines[0]
+    if names[0] != "time":
+        raise MeasureError(f"{path}: first column is {names[0]!r}, not time")
+    columns = {name: [] for name in names}
+    for number, row in enumerate(lines[1:], start=2):
+        if len(row) != len(names):
+            raise MeasureError(f"{path}: line {number} has {len(row)} fields, not {len(names)}")
+        try:
+            values = [float(field) for field in row]
+        except ValueError:
+            raise MeasureError(f"{path}: line {number} is not numeric")
+        if any(math.isnan(value) for value in values):
+            raise MeasureError(f"{path}: line {number} holds nan")
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    time = columns["time"]
+    if any(later < earlier for earlier, later in zip(time, time[1:])):
+        raise MeasureError(f"{path}: time goes backwards")
+    return columns
+
+
+def crossings(time, signal, direction):
+    """Times where signal crosses half its full swing, rising (+1) or falling (-1)."""
+    low, high = min(signal), max(signal)
+    if high - low <= 0:
+        return []
+    level = 0.5 * (low + high)
+    found = []
+    for i in range(1, len(signal)):
+        before, after = signal[i - 1] - level, signal[i] - level
+        if direction > 0 and before < 0 <= after or direction < 0 and before >= 0 > after:
+            fraction = before / (before - after)
+            found.append(time[i - 1] + fraction * (time[i] - time[i - 1]))
+    return found
+
+
+def digital_swing(name, signal, full_scale):
+    """Rejects a control trace that never reaches its high level."""
+    if max(signal) - min(signal) < 0.5 * full_scale:
+        raise MeasureError(f"{name} never switches")
+
+
+def mean_between(time, signal, start, stop):
+    values = [v for t, v in zip(time, signal) if start <= t <= stop]
+    if not values:
+        raise MeasureError(f"no samples between {start} and {stop}")
+    return sum(values) / len(values)
+
+
+def value_at(time, signal, at):
+    for i in range(1, len(time)):
+        if time[i] >= at:
+            span = time[i] - time[i - 1]
+            fraction = 0.0 if span == 0 else (at - time[i - 1]) / span
+            return signal[i - 1] + fraction * (signal[i] - signal[i - 1])
+    raise MeasureError(f"no sample at {at}")
+
+
+def settle_time(time, out, start, stop):
+    """Last time within [start, stop] that out lies outside 1 % of its settled value."""
+    settled = mean_between(time, out, stop - SETTLED_WINDOW, stop)
+    band = TOLERANCE * abs(settled)
+    last_out = None
+    for i in range(len(time)):
+        if start <= time[i] <= stop and abs(out[i] - settled) > band:
+            last_out = i
+    if last_out is None:
+        return start, settled
+    if last_out + 1 >= len(time):
+        raise MeasureError("output never settles")
+    # interpolate the exit from the band between the last sample outside and the next one
+    before, after = abs(out[last_out] - settled) - band, abs(out[last_out + 1] - settled) - band
+    if after > 0:
+        raise MeasureError("output outside its band at the end of the wake-up")
+    fraction = before / (before - after)
+    exit_time = time[last_out] + fraction * (time[last_out + 1] - time[last_out])
+    if exit_time > stop - SETTLED_WINDOW:
+        raise MeasureError("output still moving in its settled window")
+    return exit_time, settled
+
+
+def measure(columns):
+    for name in ("en_req", "en", "ready"):
+        if name not in columns:
+            raise MeasureError(f"column {name} missing")
+    time = columns["time"]
+    full_scale = max(columns["en_req"])
+    for name in ("en_req", "en", "ready"):
+        digital_swing(name, columns[name], full_scale)
+    outputs = sorted(name for name in columns if name.startswith("out_"))
+    if not outputs:
+        raise MeasureError("no out_ column")
+
+    requests = crossings(time, columns["en_req"], +1)
+    en_falls = crossings(time, columns["en"], -1)
+    ready_rises = crossings(time, columns["ready"], +1)
+    if not requests:
+        raise MeasureError("en_req never rises")
+
+    results = []
+    for number, start in enumerate(requests, start=1):
+        stops = [t for t in en_falls if t > start]
+        stop = stops[0] if stops else time[-1]
+        readies = [t for t in ready_rises if start < t < stop]
+        if not readies:
+            raise MeasureError(f"wake {number}: ready never rises")
+        t_ready = readies[0] - start
+        for name in outputs:
+            exit_time, settled = settle_time(time, columns[name], start, stop)
+            results.append({
+                "wake": number,
+                "case": name[len("out_"):],
+                "t_settle": exit_time - start,
+                "t_ready": t_ready,
+                "margin": t_ready - (exit_time - start),
+                "settled": settled,
+            })
+    return results
+
+
+def reset_errors(columns):
+    """x - vqn and gp - vqp of each case at each fall of init."""
+    if "init" not in columns:
+        return []
+    time = columns["time"]
+    errors = []
+    for number, fall in enumerate(crossings(time, columns["init"], -1), start=1):
+        for name in sorted(columns):
+            if not name.startswith("x_"):
+                continue
+            case = name[len("x_"):]
+            pairs = (("x", "vqn"), ("gp", "vqp"))
+            for node, reference in pairs:
+                a, b = f"{node}_{case}", f"{reference}_{case}"
+                if a in columns and b in columns:
+                    error = value_at(time, columns[a], fall) - value_at(time, columns[b], fall)
+                    errors.append((number, case, f"{node}_reset_mv", 1e3 * error))
+    return errors
+
+
+def main(argv):
+    directory = os.environ.get("SIGNOFF_DIR", ".")
+    path = argv[1] if len(argv) > 1 else os.path.join(directory, "wake.dat")
+    try:
+        columns = read_table(path)
+        results = measure(columns)
+        errors = reset_errors(columns)
+    except (OSError, MeasureError) as problem:
+        print(f"wake_measure: {problem}", file=sys.stderr)
+        return 1
+
+    for r in results:
+        print(f"wake{r['wake']}_{r['case']}_settle_us = {1e6 * r['t_settle']:.3f}")
+    for number, case, label, value in errors:
+        print(f"wake{number}_{case}_{label} = {value:.3f}")
+    print(f"t_settle_us = {1e6 * max(r['t_settle'] for r in results):.3f}")
+    print(f"t_ready_us = {1e6 * max(r['t_ready'] for r in results):.3f}")
+    print(f"ready_margin_us = {1e6 * min(r['margin'] for r in results):.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

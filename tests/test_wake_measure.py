@@ -1,0 +1,146 @@
+#------------------------------------------------------------------------------
+# test_wake_measure.py  known answers for the wake measurement
+#------------------------------------------------------------------------------
+
+import math
+import os
+import subprocess
+import sys
+import tempfile
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import wake_measure as wm  # noqa: E402
+
+STEP = 1e-6
+
+
+def trace(length, function):
+    return [function(i * STEP) for i in range(length)]
+
+
+def edge(at, high=1.2):
+    return lambda t: high if t >= at else 0.0
+
+
+def exponential(start, initial, final, tau):
+    def value(t):
+        if t < start:
+            return initial
+        return final + (initial - final) * math.exp(-(t - start) / tau)
+    return value
+
+
+def table(wakes, length=1000, outputs=None):
+    """wakes: list of (request, ready, en_fall); outputs: name -> function of t."""
+    def request(t):
+        return 1.2 if any(r <= t < f for r, _, f in wakes) else 0.0
+
+    def enable(t):
+        return 1.2 if any(r + 3e-6 <= t < f for r, _, f in wakes) else 0.0
+
+    def ready(t):
+        return 1.2 if any(y <= t < f for _, y, f in wakes) else 0.0
+
+    columns = {
+        "time": trace(length, lambda t: t),
+        "en_req": trace(length, request),
+        "en": trace(length, enable),
+        "ready": trace(length, ready),
+    }
+    for name, function in (outputs or {}).items():
+        columns[name] = trace(length, function)
+    return columns
+
+
+def write(columns, path):
+    names = list(columns)
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*(columns[n] for n in names)):
+            handle.write(" ".join(f"{v:.9e}" for v in row) + "\n")
+
+
+def test_exponential_settling_known_answer():
+    # 0.3 V to 0.1 V with tau = 20 us from 100 us: 1 % of 0.1 V is reached after tau ln(200)
+    out = exponential(100e-6, 0.3, 0.1, 20e-6)
+    columns = table([(10e-6, 400e-6, 990e-6)], outputs={"out_low": out})
+    (result,) = wm.measure(columns)
+    expected = 100e-6 + 20e-6 * math.log(200) - 10e-6
+    assert result["t_settle"] == pytest.approx(expected, abs=1.5e-6)
+    assert result["t_ready"] == pytest.approx(390e-6, abs=1.5e-6)
+    assert result["margin"] == pytest.approx(390e-6 - expected, abs=3e-6)
+
+
+def test_rising_and_falling_approach_alike():
+    falling = exponential(50e-6, 0.5, 0.3, 10e-6)
+    rising = exponential(50e-6, 0.1, 0.3, 10e-6)
+    columns = table([(10e-6, 300e-6, 990e-6)], outputs={"out_a": falling, "out_b": rising})
+    a, b = wm.measure(columns)
+    assert a["t_settle"] == pytest.approx(b["t_settle"], abs=1e-6)
+
+
+def test_early_ready_gives_negative_margin():
+    out = exponential(100e-6, 0.3, 0.1, 20e-6)
+    columns = table([(10e-6, 150e-6, 990e-6)], outputs={"out_low": out})
+    (result,) = wm.measure(columns)
+    assert result["margin"] < -30e-6
+
+
+def test_worst_case_picked_in_both_orders(tmp_path, capsys):
+    slow = exponential(100e-6, 0.3, 0.1, 30e-6)
+    fast = exponential(100e-6, 0.3, 0.5, 5e-6)
+    for order in (("out_a", "out_b"), ("out_b", "out_a")):
+        outputs = {order[0]: slow, order[1]: fast}
+        path = tmp_path / f"wake_{order[0]}.dat"
+        write(table([(10e-6, 400e-6, 990e-6)], outputs=outputs), path)
+        assert wm.main(["wake_measure", str(path)]) == 0
+        printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+        expected = 100e-6 + 30e-6 * math.log(200) - 10e-6
+        assert float(printed["t_settle_us"]) == pytest.approx(1e6 * expected, abs=1.5)
+
+
+def test_two_wakes_worse_one_printed(tmp_path, capsys):
+    def out(t):
+        if t < 500e-6:
+            return exponential(100e-6, 0.3, 0.1, 10e-6)(t)
+        return exponential(700e-6, 0.3, 0.1, 25e-6)(t)
+    for wakes in ([(10e-6, 300e-6, 480e-6), (600e-6, 900e-6, 1990e-6)],):
+        path = tmp_path / "two.dat"
+        write(table(wakes, length=2000, outputs={"out_low": out}), path)
+        assert wm.main(["wake_measure", str(path)]) == 0
+        printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+        second = 700e-6 + 25e-6 * math.log(200) - 600e-6
+        assert float(printed["t_settle_us"]) == pytest.approx(1e6 * second, abs=1.5)
+        assert float(printed["t_ready_us"]) == pytest.approx(300.0, abs=1.5)
+
+
+def test_ready_missing_fails():
+    out = exponential(100e-6, 0.3, 0.1, 20e-6)
+    columns = table([(10e-6, 2e-3, 990e-6)], outputs={"out_low": out})
+    with pytest.raises(wm.MeasureError):
+        wm.measure(columns)
+
+
+def test_output_that_never_settles_fails():
+    columns = table([(10e-6, 400e-6, 990e-6)], outputs={"out_low": lambda t: 0.3 + 0.05 * math.sin(t * 1e5)})
+    with pytest.raises(wm.MeasureError):
+        wm.measure(columns)
+
+
+@pytest.mark.parametrize("content", [
+    "",
+    "time en_req en ready out_a\n0 0 0 0 0.1\n",
+    "time en_req en ready out_a\n0 0 0 0 0.1\n1e-6 0 0 0 abc\n2e-6 0 0 0 0.1\n",
+    "time en_req en ready out_a\n0 0 0 0 0.1\n1e-6 0 0 0\n2e-6 0 0 0 0.1\n",
+    "time en_req en out_a\n0 0 0 0.1\n1e-6 1.2 0 0.1\n2e-6 1.2 0 0.1\n",
+])
+def test_garbled_or_missing_input_fails(tmp_path, content):
+    path = tmp_path / "bad.dat"
+    path.write_text(content)
+    assert wm.main(["wake_measure", str(path)]) == 1
+
+
+def test_missing_file_fails(tmp_path):
+    assert wm.main(["wake_measure", str(tmp_path / "absent.dat")]) == 1
