@@ -11,11 +11,10 @@ xdrive en init vddd 0 static_drive
 vin in_src 0 {vdd/2}
 rin in_src inp 100k
 
-* loop broken at inn: DC closed through lbreak, test signal through cinject
+* loop broken by a series test voltage between out and inn, exact while the
+* inn well draws far less current than out can give
 xdut vdda 0 inp inn out en init vddd buffer_loaded
-lbreak out inn 1e15
-cinject test inn 1e3
-vtest test 0 0 ac 1
+vtest inn out 0 ac 1
 
 * thermal voltage at the bench temperature
 but ut 0 v = 8.617333e-5 * (temper + 273.15)

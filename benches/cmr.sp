@@ -6,38 +6,32 @@
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 xdrive en init vddd 0 static_drive
-vtest test 0 0 ac 1
 
 * five followers from 0.1 V to vdd - 0.1 V, each loop broken at inn as in the ac bench
 vin0 in_src0 0 {0.1 + 0 * (vdd - 0.2) / 4}
 rin0 in_src0 inp0 100k
 xdut0 vdda 0 inp0 inn0 out0 en init vddd buffer_loaded
-lbreak0 out0 inn0 1e15
-cinject0 test inn0 1e3
+vtest0 inn0 out0 0 ac 1
 
 vin1 in_src1 0 {0.1 + 1 * (vdd - 0.2) / 4}
 rin1 in_src1 inp1 100k
 xdut1 vdda 0 inp1 inn1 out1 en init vddd buffer_loaded
-lbreak1 out1 inn1 1e15
-cinject1 test inn1 1e3
+vtest1 inn1 out1 0 ac 1
 
 vin2 in_src2 0 {0.1 + 2 * (vdd - 0.2) / 4}
 rin2 in_src2 inp2 100k
 xdut2 vdda 0 inp2 inn2 out2 en init vddd buffer_loaded
-lbreak2 out2 inn2 1e15
-cinject2 test inn2 1e3
+vtest2 inn2 out2 0 ac 1
 
 vin3 in_src3 0 {0.1 + 3 * (vdd - 0.2) / 4}
 rin3 in_src3 inp3 100k
 xdut3 vdda 0 inp3 inn3 out3 en init vddd buffer_loaded
-lbreak3 out3 inn3 1e15
-cinject3 test inn3 1e3
+vtest3 inn3 out3 0 ac 1
 
 vin4 in_src4 0 {0.1 + 4 * (vdd - 0.2) / 4}
 rin4 in_src4 inp4 100k
 xdut4 vdda 0 inp4 inn4 out4 en init vddd buffer_loaded
-lbreak4 out4 inn4 1e15
-cinject4 test inn4 1e3
+vtest4 inn4 out4 0 ac 1
 
 .control
 set num_threads=1

@@ -15,10 +15,20 @@ xshift_en   vdda_shift vssa en   en_a   en_ab   level_down
 xshift_init vdda_shift vssa init init_a init_ab level_down
 
 * bias, input stage, summing load, output stage
-xbias   vdda_bias vssa iref en en_a en_ab init init_a init_ab vbp vbg vbnc vbpc vqp vqn bias_mirror
+xbias   vdda_bias vssa iref en en_a en_ab init init_a vbp vbg vbnc vbpc vqp vqn bias_mirror
 xinput  vdda_input vssa inp inn vbp vbg sp sn bd_input
 xload   vdda_load vssa sp sn vbnc vbpc x fc_load
-xoutput vdda_output vssa x out vqp vqn en en_a en_ab init init_a init_ab classab_out
+xoutput vdda_output vssa x out vqp vqn en en_ab init init_ab classab_out
+
+* Well junctions of the six input devices of bd_input and of the pseudo-resistor of
+* classab_out, placed here because the sign-off reads no ddnwpsub inside a listed cell.
+xwell1   inp  vssa ddnwpsub w=13u l=14u $ one finger of 10u x 10u plus enclosure
+xwell3   inp  vssa ddnwpsub w=13u l=25u $ two fingers
+xwell5   inp  vssa ddnwpsub w=13u l=25u $ two fingers
+xwell2   inn  vssa ddnwpsub w=13u l=14u $ one finger
+xwell4   inn  vssa ddnwpsub w=13u l=25u $ two fingers
+xwell6   inn  vssa ddnwpsub w=13u l=25u $ two fingers
+xwellr   vqp  vssa ddnwpsub w=2u  l=2u  $ well of the pseudo-resistor
 
 * wiring between blocks, estimated
 xcw_vbp  vbp   vssa cparasitic c=8f

@@ -3,10 +3,17 @@
 *------------------------------------------------------------------------------
 
 * Reference current: an NMOS mirror of the bench draws iref out of the pin
+* Each side is four devices in series, because one 1u/10u pair ran 12 % high from DIBL.
 .subckt iref_sink iref vssa vddd
 iref_in vddd ref {iref}
-xdiode ref ref vssa vssa sg13_lv_nmos w=1u l=10u ng=1
-xsink iref ref vssa vssa sg13_lv_nmos w=1u l=10u ng=1
+xdiode1 ref  ref ref1 vssa sg13_lv_nmos w=1u l=10u ng=1
+xdiode2 ref1 ref ref2 vssa sg13_lv_nmos w=1u l=10u ng=1
+xdiode3 ref2 ref ref3 vssa sg13_lv_nmos w=1u l=10u ng=1
+xdiode4 ref3 ref vssa vssa sg13_lv_nmos w=1u l=10u ng=1
+xsink1 iref  ref sink1 vssa sg13_lv_nmos w=1u l=10u ng=1
+xsink2 sink1 ref sink2 vssa sg13_lv_nmos w=1u l=10u ng=1
+xsink3 sink2 ref sink3 vssa sg13_lv_nmos w=1u l=10u ng=1
+xsink4 sink3 ref vssa  vssa sg13_lv_nmos w=1u l=10u ng=1
 .ends iref_sink
 
 * 1.2 V drive of en and init through kit inverters, for benches without the sequencer

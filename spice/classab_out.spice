@@ -1,0 +1,80 @@
+*------------------------------------------------------------------------------
+* classab_out.spice  class-AB push-pull output with quasi-floating PMOS gate
+*------------------------------------------------------------------------------
+
+.subckt classab_out vdda vssa x out vqp vqn en en_ab init init_ab
+
+*------------------------------------------------------------------------------
+* Output pair
+*------------------------------------------------------------------------------
+
+* IC near 2.5 at 36 nA puts x about 10 UT above vssa at tt; L/W 50 also keeps it off in power-down
+XMNO   out  x       vssa vssa sg13_lv_nmos w=0.2u l=10u  ng=1
+* four 0.5u/0.5u units in weak inversion; 1 um2 of gate holds the tunnelling current near 0.2 pA
+XMPO   out  gp      vdda vdda sg13_lv_pmos w=2u   l=0.5u ng=4
+
+*------------------------------------------------------------------------------
+* Compensation and coupling
+*------------------------------------------------------------------------------
+
+* 2.5 pF Miller capacitor, bottom plate on the low-impedance out
+XCC    x    out     cap_cmim w=40.8u l=40.8u
+* 0.6 pF, 0.95 of the gp node, and large enough to keep the gp corner below GBW/10 at ff_hot
+XCQ    gp   x       cap_cmim w=20u   l=20u
+
+*------------------------------------------------------------------------------
+* Pseudo-resistor from vqp to gp
+*------------------------------------------------------------------------------
+
+* One square at VGS = 0, about 11 GOhm at tt. The gate leakage of MPO lifts gp, so the gate
+* and well sit on vqp: the device then conducts as a diode and the error stays at a few mV.
+XMR    gp   vqp     vqp  vqp  sg13_lv_pmos w=1u   l=1u   ng=1
+
+*------------------------------------------------------------------------------
+* Reset of gp onto vqp
+*------------------------------------------------------------------------------
+
+* Transmission gate closed in init. A second PMOS leg on the 1.2 V en also closes it in
+* power-down, when vqp is at vdda, and is held 0.6 V beyond off in operation.
+XMGN   gp   init    vqp  vssa sg13_lv_nmos w=0.3u l=0.5u ng=1 $ minimum diffusion on gp
+XMGP   gp   init_ab vqp  vdda sg13_lv_pmos w=0.3u l=0.5u ng=1 $ same
+XMGE   gp   en      vqp  vdda sg13_lv_pmos w=0.3u l=0.5u ng=1 $ same
+
+*------------------------------------------------------------------------------
+* Reset of x onto vqn
+*------------------------------------------------------------------------------
+
+* L/W 30, the least allowed, because its channel charge kicks x by about 3 mV when init falls
+XMXI   x    init    vqn  vssa sg13_lv_nmos w=0.15u l=4.5u ng=1
+* L/W 33; the gate sits about 0.27 V below vqn in operation
+XMXE   x    en_ab   vqn  vssa sg13_lv_nmos w=0.15u l=5u   ng=1
+
+*------------------------------------------------------------------------------
+* Mid-rail divider and precharge of out
+*------------------------------------------------------------------------------
+
+XMDS   top  init_ab vdda vdda sg13_lv_pmos w=4u   l=0.5u ng=1 $ off at VSG = 0 in operation, so kept narrow
+* Identical diodes, each in its own well. W/L 24 gives 7.5 pF a time constant near 10 us at
+* ss_cold, and the same diodes then draw about 4 uA at ff_hot, during init only.
+XMDH   mid  mid     top  top  sg13_lv_pmos w=12u  l=0.5u ng=4
+XMDL   bot  bot     mid  mid  sg13_lv_pmos w=12u  l=0.5u ng=4
+* The sign-off reads no ddnwpsub inside a listed cell, so each well's junction to the
+* substrate is its capacitance alone: 56 um2 at 0.07 fF/um2 and 36 um of edge at 0.47 fF/um.
+XCDH   top  vssa    cparasitic c=21f      $ well of XMDH
+XCDL   mid  vssa    cparasitic c=21f      $ well of XMDL
+* stacks of two, off at VGS = 0 in operation
+XMDN1  bot  init    bots vssa sg13_lv_nmos w=2u   l=0.5u ng=1
+XMDN2  bots init    vssa vssa sg13_lv_nmos w=2u   l=0.5u ng=1
+XMPC1  out  init    pcs  vssa sg13_lv_nmos w=0.5u l=0.5u ng=1
+XMPC2  pcs  init    mid  vssa sg13_lv_nmos w=0.5u l=0.5u ng=1
+
+*------------------------------------------------------------------------------
+* Wire loads
+*------------------------------------------------------------------------------
+
+XCPX   x    vssa    cparasitic c=10f      $ Cq bottom plate and the route from fc_load
+XCPG   gp   vssa    cparasitic c=5f       $ short local node
+XCPO   out  vssa    cparasitic c=30f      $ Cc bottom plate
+XCPM   mid  vssa    cparasitic c=3f       $ short local node
+
+.ends classab_out
