@@ -13,12 +13,14 @@ xdut vdda 0 inp out out en init vddd buffer_loaded
 
 .control
 set num_threads=1
-noise v(out) vin dec 20 1 10k
+* one decade from 10 Hz to 100 Hz, read at its ends, since meas does not read a noise analysis
+noise v(out) vin dec 10 10 100
 setplot noise1
-meas noise vn_100hz find inoise_spectrum at=100
-meas noise vn_10hz find inoise_spectrum at=10
-let vn_100hz_uv = 1e6 * vn_100hz
-let vn_10hz_uv = 1e6 * vn_10hz
+let last = length(inoise_spectrum) - 1
+let vn_10hz_uv = 1e6 * inoise_spectrum[0]
+let vn_100hz_uv = 1e6 * inoise_spectrum[last]
+let f_last = frequency[last]
+echo "f_last_hz = $&f_last"
 echo "vn_100hz_uv = $&vn_100hz_uv"
 echo "vn_10hz_uv = $&vn_10hz_uv"
 .endc

@@ -5,8 +5,8 @@
 `timescale 1us / 1ns
 
 module wake_seq #(
-    parameter int N_INIT   = 3,
-    parameter int N_SETTLE = 6
+    parameter int N_INIT   = 4,
+    parameter int N_SETTLE = 5
 ) (
     input  logic clk,
     input  logic rst_n,

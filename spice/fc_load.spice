@@ -4,7 +4,7 @@
 * The mirror input is on the sn branch and x on the sp branch, so x falls when
 * inp rises (bd_input states the polarity). Each branch carries about 8 nA.
 *------------------------------------------------------------------------------
-.subckt fc_load vdda vssa sp sn vbnc vbpc x
+.subckt fc_load vdda vssa sp sn vbnc vbpc x init
 
 * nmos cascodes
 xmnc1 x    vbnc sp   vssa sg13_lv_nmos w=20u l=4u   ng=2 $ 1/37 of the vbnc replica density, sp near 4.3 UT
@@ -17,6 +17,13 @@ xmpc2 y    vbpc ym   vdda sg13_lv_pmos w=20u l=1.5u ng=4 $ matches the x cascode
 * pmos mirror, gates from the cascode drain y
 xmpm1 xm   y    vdda vdda sg13_lv_pmos w=10u l=10u  ng=1 $ 100 um2, its mismatch is compared with Gm
 xmpm2 ym   y    vdda vdda sg13_lv_pmos w=10u l=10u  ng=1 $ matches the output device
+
+* summing nodes tied while init is high
+* The tie balances the two cascode branches, so the stage drives no current into the
+* reset switch of x whatever the input difference, and the vqn line is not dragged.
+* Gated by the 1.2 V init, it is 0.1 V beyond off in operation, where sp and sn differ
+* by millivolts only.
+xmtie sp   init sn   vssa sg13_lv_nmos w=0.3u l=1u   ng=1
 
 * wire loads
 xc1   y    vssa cparasitic c=5f $ mirror gate bus

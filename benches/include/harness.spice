@@ -53,3 +53,12 @@ xref iref vssa vddd iref_sink
 xbuffer vdda vssa inp inn out iref en init buffer
 cload out vssa 5p
 .ends buffer_loaded
+
+* en high from the start and init high for its first t_init, for benches that start from
+* zero with uic: the resets then set x, gp and out as a wake-up does
+.subckt reset_drive en init vddd vssa
+ven_b en_b vssa 0
+vinit_b init_b vssa pwl(0 0 {t_init} 0 {t_init+200n} {vddd})
+xen en en_b vddd vssa sg13g2_inv_1
+xinit init init_b vddd vssa sg13g2_inv_1
+.ends reset_drive
