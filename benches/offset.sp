@@ -3,7 +3,7 @@
 .include $ROOT/spice/buffer.spice
 .include $ROOT/benches/include/harness.spice
 
-.param t_init=150u
+.param t_on=10u t_init=150u
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 xdrive en init vddd 0 reset_drive
@@ -14,8 +14,8 @@ xdut vdda 0 inp out out en init vddd buffer_loaded
 
 .control
 set num_threads=1
-* from zero with uic, because an operating point with mismatch often fails to converge
-tran 1u 450u 0 2u uic
+* woken from power-down, because an operating point enabled often fails to converge with mismatch
+tran 1u 450u 0 2u
 meas tran out_mean avg v(out) from=400u to=450u
 meas tran in_mean avg v(inp) from=400u to=450u
 let vos_mv = 1e3 * (out_mean - in_mean)

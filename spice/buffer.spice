@@ -17,7 +17,7 @@ xshift_init vdda_shift vssa init init_a init_ab level_down
 * bias, input stage, summing load, output stage
 xbias   vdda_bias vssa iref en en_a en_ab init init_a vbp vbg vbnc vbpc vqp vqn bias_mirror
 xinput  vdda_input vssa inp inn vbp vbg sp sn bd_input
-xload   vdda_load vssa sp sn vbnc vbpc x init fc_load
+xload   vdda_load vssa sp sn vbnc vbpc x en init fc_load
 xoutput vdda_output vssa x out vqp vqn en en_ab init init_ab classab_out
 
 * Well junctions of the six input devices of bd_input and of the pseudo-resistor of

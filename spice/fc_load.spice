@@ -4,7 +4,7 @@
 * The mirror input is on the sn branch and x on the sp branch, so x falls when
 * inp rises (bd_input states the polarity). Each branch carries about 8 nA.
 *------------------------------------------------------------------------------
-.subckt fc_load vdda vssa sp sn vbnc vbpc x init
+.subckt fc_load vdda vssa sp sn vbnc vbpc x en init
 
 * nmos cascodes
 xmnc1 x    vbnc sp   vssa sg13_lv_nmos w=20u l=4u   ng=2 $ 1/37 of the vbnc replica density, sp near 4.3 UT
@@ -24,6 +24,11 @@ xmpm2 ym   y    vdda vdda sg13_lv_pmos w=10u l=10u  ng=1 $ matches the output de
 * Gated by the 1.2 V init, it is 0.1 V beyond off in operation, where sp and sn differ
 * by millivolts only.
 xmtie sp   init sn   vssa sg13_lv_nmos w=0.3u l=1u   ng=1
+
+* mirror gates pulled to vdda in power-down
+* Without it the off cascodes leave y low, and the PMOS cascodes of W/L 13 and NMOS cascodes
+* of W/L 5 leak 3.5 nA at ff_hot. The 1.2 V en holds it 0.6 V beyond off in operation.
+xmpd  y    en   vdda vdda sg13_lv_pmos w=0.3u l=1u   ng=1
 
 * wire loads
 xc1   y    vssa cparasitic c=5f $ mirror gate bus

@@ -17,11 +17,14 @@ xsink4 sink3 ref vssa  vssa sg13_lv_nmos w=1u l=10u ng=1
 .ends iref_sink
 
 * 1.2 V drive of en and init through kit inverters, for benches without the sequencer
+* Each drive carries 20 fF of wire into the macro.
 .subckt static_drive en init vddd vssa
 ven_b en_b vssa 0
 vinit_b init_b vssa {vddd}
 xen en en_b vddd vssa sg13g2_inv_1
 xinit init init_b vddd vssa sg13g2_inv_1
+cwire_en en vssa 20f
+cwire_init init vssa 20f
 .ends static_drive
 
 * Sequencer in Icarus through d_cosim, clocked by the 32.768 kHz bench clock
@@ -45,6 +48,8 @@ aoutputs [en_bd init_bd ready_d] [en_b init_b ready] output_bridge
 .model output_bridge dac_bridge out_low=0 out_high={vddd} t_rise=20n t_fall=20n
 xen en en_b vddd vssa sg13g2_inv_1
 xinit init init_b vddd vssa sg13g2_inv_1
+cwire_en en vssa 20f
+cwire_init init vssa 20f
 .ends sequencer_drive
 
 * The buffer with its own reference sink and the 5 pF load of the next stage
@@ -54,11 +59,15 @@ xbuffer vdda vssa inp inn out iref en init buffer
 cload out vssa 5p
 .ends buffer_loaded
 
-* en high from the start and init high for its first t_init, for benches that start from
-* zero with uic: the resets then set x, gp and out as a wake-up does
+* Power-down until t_on, then en high and init high for t_init, as a wake-up does. The run
+* starts from the operating point of power-down, which is well defined. The inverter inputs
+* get 20 ns edges, as from the sequencer's bridge: with 200 ns edges the time step stalled
+* at the edge in about half of the mismatch samples.
 .subckt reset_drive en init vddd vssa
-ven_b en_b vssa 0
-vinit_b init_b vssa pwl(0 0 {t_init} 0 {t_init+200n} {vddd})
+ven_b en_b vssa pwl(0 {vddd} {t_on} {vddd} {t_on+20n} 0)
+vinit_b init_b vssa pwl(0 {vddd} {t_on} {vddd} {t_on+20n} 0 {t_on+t_init} 0 {t_on+t_init+20n} {vddd})
 xen en en_b vddd vssa sg13g2_inv_1
 xinit init init_b vddd vssa sg13g2_inv_1
+cwire_en en vssa 20f
+cwire_init init vssa 20f
 .ends reset_drive

@@ -1,0 +1,114 @@
+.. ----------------------------------------------------------------------------
+.. failures.rst  design failures met on the way, with cause and fix
+.. ----------------------------------------------------------------------------
+
+Design failures
+===============
+
+Each note gives what was seen, its cause and the fix. The runs named are the block benches in
+``benches/blocks`` and the sign-off benches under ``signoff sim signoff/buffer.toml BENCH --corner tt``.
+
+1 Input stage and summing load
+------------------------------
+
+1.1 Recycling diode out of saturation at ff_hot
+   A single NMOS diode of W/L 0.2 sat at 40 mV of VGS at ff_hot, because the sg13_lv NMOS passes
+   nanoamps per square at VGS = 0 when hot. Each recycling mirror is now five devices in series
+   (L = 50 um), which holds the diode near 7 UT at tt (``first_stage.sp``).
+
+1.2 Mirror pole near the unity-gain frequency
+   Mirrors with 480 um2 of gate put the recycling pole at 3 to 19 kHz, below three times the GBW. The
+   gate area was cut to 60 um2 (diode) and 150 um2 (output), which moves the pole near 25 kHz at the
+   cost of about 2.3 mV of offset for each mirror.
+
+1.3 Low output resistance at x
+   Rout was 2.3 GOhm with sp and the PMOS mirror at about 3.3 UT. Denser vbnc and vbpc replicas and a
+   4 um NMOS cascode give 3.3 to 4.7 GOhm. Rout still follows the level of x, which the output stage sets.
+
+1.4 The first stage dragged the reset line of x
+   In the ``wake`` bench at inp = vdda - 0.1 V, the first stage saw 0.2 V of input difference during
+   init and drove its whole output current (about 22 nA) through the reset switch of x into vqn. The
+   vqn line, a 15 nA replica while boosted, fell to 0.15 V, so x was released far from its level and gp
+   kept an error of 45 to 70 mV through Cq for the time constant of the pseudo-resistor. An NMOS in
+   fc_load, gated by the 1.2 V init, now ties sp to sn during init. The two cascode branches then carry
+   equal currents and the stage drives no current into x whatever the input difference.
+
+2 Output stage
+--------------
+
+2.1 Precharge too weak at ss_cold
+   The mid-rail divider carried 5 nA at ss_cold, far too little to move 7.5 pF within the init time.
+   Its diodes are now W/L 24, which costs about 4 uA at ff_hot while init is high and nothing otherwise.
+
+2.2 Corner of Cq above GBW / 10 at ff_hot
+   With Cq = 0.4 pF the corner of Cq and the pseudo-resistor was 973 Hz at ff_hot. Cq is now 0.6 pF,
+   which gives 662 Hz against 688 Hz (``output_stage.sp`` at ff_hot).
+
+2.3 Charge kick of the reset switch of x
+   The channel charge of the x switch moved x by 5.4 mV when init fell at ff_hot. The switch was
+   shortened to L/W 30, the least that the leakage rule allows, which gives 4.7 mV.
+
+2.4 gp away from vqp at ss_cold (open)
+   At ss_cold the DC level of gp is 21.9 mV above vqp, against the 5 mV aim. The pseudo-resistor's
+   conductance at VGS = 0 falls about 30 times from tt to ss_cold, while the gate leakage of MPO falls
+   only about 3 times. A pseudo-resistor of another kind is needed, and this is still open.
+
+3 Bias and level shifters
+-------------------------
+
+3.1 Off NMOS leak more than the sizing rule allowed
+   At ff_hot a single NMOS at VGS = 0 leaks 0.8 to 5 nA at any size. L/W of 40 leaks 1.5 nA and a
+   stack of two 0.36 nA, so the NMOS that must be off are stacks of four 0.3u/4u devices, near 0.3 nA.
+
+3.2 Gate tunnelling
+   The sg13_lv NMOS passes about 10 pA/um2 of gate current at 0.6 V and 0.4 nA/um2 at 1.2 V at tt,
+   ten times that at ff_hot. A first level shifter with 9 um2 of output gate drew 1.7 nA at ff_hot,
+   so stack areas in the shifter are now held to 4.8 um2. The copy chain of vbg first had its foot on
+   vssa and put 600 um2 of gate across the supply in power-down (7 nA at tt); the chains now share a
+   foot switch.
+
+3.3 Series switch in the iref path
+   A switch strong enough for the iref path needs a 1.2 V gate, whose tunnelling would subtract from
+   iref. The drain of the input diode is now the pin itself, and its gate joins vbp through a switch
+   on en_a, so in power-down the input device blocks the path.
+
+3.4 Narrow branch source
+   A 0.4 um wide vbn source ran 22 % high from its narrow width. It is now three 1.2u/10u devices in
+   series.
+
+3.5 Time step too small at ss_cold
+   The block bench of the bias stopped at ss_cold with "timestep too small" on floating replica-well
+   diodes. Those wells are not bulk-driven inputs, and their diodes were removed.
+
+3.6 Glitch of vqn when the boost ends (open)
+   In the ``wake`` bench at tt, vqn falls by about 30 mV when init falls and the boost copies switch
+   off, and it recovers within about 70 us. It lengthens the settling after init and has not been
+   traced to its switch yet.
+
+4 Benches and simulation
+------------------------
+
+4.1 Bench reference mirror
+   One 1u/10u NMOS pair as the bench's iref mirror gave iref 12 % high from DIBL. Each side is now
+   four devices in series.
+
+4.2 Loop broken by an inductor and a capacitor
+   A loop break with a large L and C gave wrong results above 10 kHz and loaded out at low frequency.
+   The ``ac`` and ``cmr`` benches inject a series voltage between out and inn, which is exact while
+   the inn well draws far less current than out can give.
+
+4.3 No operating point
+   The operating point failed at tt in some mismatch samples of the ``offset`` bench, and with
+   rshunt = 1e15 in the ``ac`` bench. The nodes of the quasi-floating gate and the pseudo-resistor see
+   conductances of 10 to 100 pS. All runs now use rshunt = 1e13 (10 fS a node), and the ``offset``
+   bench starts from zero with uic and an init pulse, as a wake-up does.
+
+4.4 Sign-off reads no ddnwpsub in a listed cell
+   The sign-off refused the kit's ddnwpsub inside bd_input and classab_out. The well diodes of the six
+   input devices and of the pseudo-resistor now sit in the top wrapper ``buffer``, on the same nets,
+   and the two divider wells inside classab_out are their junction capacitance alone (``cparasitic``).
+   The pending list carries this as a tool row.
+
+4.5 Wrong kit in the shell
+   The shell's PDK pointed at another kit, so the IHP models did not load in plain ngspice runs.
+   Block benches are run with PDK=ihp-sg13g2, which the Makefile sets.
