@@ -20,18 +20,26 @@ op
 let supply = v(vdda)
 set supply = "$&supply"
 set gain_min = 1e3
+set levels_run = 0
 
 * levels from 0.1 V to vdd - 0.1 V in four equal steps
+* A failed meas leaves gain_cm at -1000, so a level that did not run fails the row.
 foreach step 0 1 2 3 4
   let level = 0.1 + $step * ($supply - 0.2) / 4
   alter vin dc = $&level
   ac dec 10 0.01 1
   let loop_db = db(-v(out) / v(inn))
+  let gain_cm = -1000
   meas ac gain_cm find loop_db at=0.01
-  echo "gain_cm$step""_db = $&gain_cm"
+  echo "gain_db_level$step = $&gain_cm"
   if gain_cm < $gain_min
     set gain_min = "$&gain_cm"
   end
+  let levels_run = $levels_run + 1
+  set levels_run = "$&levels_run"
+end
+if $levels_run < 5
+  set gain_min = -1000
 end
 echo "gain_min_db = $gain_min"
 .endc
