@@ -43,9 +43,11 @@ BLOCK_BENCHES := $(wildcard benches/blocks/*.sp)
 
 blocks: $(BLOCK_BENCHES:benches/blocks/%.sp=build/blocks/%.log)
 
-build/blocks/%.log: benches/blocks/%.sp
+build/blocks/.spiceinit:
 	mkdir -p build/blocks
-	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/blocks/
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $@
+
+build/blocks/%.log: benches/blocks/%.sp | build/blocks/.spiceinit
 	cd build/blocks && PDK=ihp-sg13g2 ngspice -b $(abspath $<) > $(notdir $@) 2>&1
 	@grep -E '^[a-z_0-9]+ *= ' $@ || true
 

@@ -11,9 +11,9 @@
 .param vdd=0.6 vddd=1.2 iref=5n
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include /work/main/spice/level_down.spice
-.include /work/main/spice/bias_mirror.spice
-.include /work/main/spice/bd_input.spice
+.include ../../spice/level_down.spice
+.include ../../spice/bias_mirror.spice
+.include ../../spice/bd_input.spice
 .option method=gear reltol=1e-4
 
 *------------------------------------------------------------------------------

@@ -7,8 +7,8 @@
 .lib cornerRES.lib res_typ
 .lib cornerDIO.lib dio_tt
 .temp 27
-.include /work/main/spice/bd_input.spice
-.include /work/main/spice/fc_load.spice
+.include ../../spice/bd_input.spice
+.include ../../spice/fc_load.spice
 
 .param vdd  = 0.6
 .param iref = 5n
@@ -24,6 +24,8 @@ vtail  vdda   vddin  0
 vload  vdda   vddfc  0
 vcmp   inp    0      dc {vdd/2} ac 1
 vcmn   inn    0      dc {vdd/2}
+ven    en     0      1.2
+vinit  init   0      0
 
 *------------------------------------------------------------------------------
 * bias replicas, as published for bias_mirror
@@ -51,7 +53,7 @@ ibpc   vbpc   0      {ibr}
 xin    vddin  0      inp    inn    vbp    vbg    spi    sni    bd_input
 vmsp   sp     spi    0
 vmsn   sn     sni    0
-xfc    vddfc  0      sp     sn     vbnc   vbpc   x      fc_load
+xfc    vddfc  0      sp     sn     vbnc   vbpc   x      en     init   fc_load
 vxs    x      xh     0
 vx     xh     0      {vxdc}
 hsens  nsc    0      vxs    1
@@ -60,7 +62,7 @@ hsens  nsc    0      vxs    1
 * second copy, x loaded by the next stage and held at DC through an inductor
 *------------------------------------------------------------------------------
 xin2   vdda   0      inp    inn    vbp    vbg    sp2    sn2    bd_input
-xfc2   vdda   0      sp2    sn2    vbnc   vbpc   x2     fc_load
+xfc2   vdda   0      sp2    sn2    vbnc   vbpc   x2     en     init   fc_load
 cx2    x2     0      0.5p
 lx2    x2     xh     1e14
 

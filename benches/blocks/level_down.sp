@@ -11,7 +11,7 @@
 .param vdd=0.6 vddd=1.2
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include /work/main/spice/level_down.spice
+.include ../../spice/level_down.spice
 .option method=gear reltol=1e-4
 
 *------------------------------------------------------------------------------

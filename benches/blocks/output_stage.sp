@@ -14,7 +14,7 @@
 .param vdd=0.6   vdig=1.2   iq=3n   ut=25.86m
 
 .include sg13g2_stdcell.spice
-.include /work/main/spice/classab_out.spice
+.include ../../spice/classab_out.spice
 
 .option method=gear reltol=1e-4
 

@@ -1,0 +1,122 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst  findings of the design review and the runs that cover them
+.. ----------------------------------------------------------------------------
+
+Design review
+=============
+
+1 Findings
+----------
+
+The plan was reviewed before any design work by working concrete cases through it by hand. The table below
+gives each finding with its failing case, its severity, the fix in the design and the run that covers it.
+Results are from ``signoff run signoff/buffer.toml`` on the schematic unless another bench is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and result
+   * - R1
+     - Gate leakage of MPO into a weak pseudo-resistor moves gp by 34 mV at tt and over 0.1 V at ss_cold,
+       and a clamp on gp leaks as much as the pseudo-resistor conducts.
+     - high
+     - No clamp on gp. Its only switch is a transmission gate to vqp, closed in init and in power-down,
+       and the pseudo-resistor's gate and well sit on vqp.
+     - ``ac`` prints gp - vqp: 2.9 mV at tt, 0.3 mV at ff_hot. At ss_cold the operating point is not found,
+       because the pseudo-resistor passes femtoamps there. Open at ss_cold.
+   * - R2
+     - The sg13_lv NMOS leaks nanoamps at VGS = 0 when hot, so clamps and switches steal their branches.
+     - high
+     - Off NMOS are stacks (four 0.3u/4u in bias_mirror, five in series for the recycling mirrors,
+       two in the precharge path), because L/W of 40 alone still leaked 1.5 nA at ff_hot.
+     - ``pd`` at ff_hot: 10.35 nA against the 10 nA limit (bias 3.9, summing load 2.7, shifters 2.7,
+       output 0.9 nA). Missed and listed.
+   * - R3
+     - With only the bias gates clamped, the output stage keeps about 36 nA for hundreds of microseconds in
+       power-down.
+     - high
+     - The resets of gp and x close in power-down onto vqp at vdda and vqn at vssa.
+     - ``pd`` after a period enabled: output stage 0.02 nA at tt, 0.94 nA at ff_hot.
+   * - R4
+     - One kind of reset switch for all nodes: an NMOS on x leaks 3.4 nS at ff_hot, a PMOS cannot pull gp
+       down at ss_cold.
+     - medium
+     - A transmission gate for gp. For x an NMOS of L/W 30 gated by the 1.2 V init, and a second one gated
+       by en_ab for power-down.
+     - ``ac`` at ff_hot: 68.8 dB. ``wake`` at ss_cold gives no figure (see S1 and R1).
+   * - R5
+     - Resets and bias lines charged by a few nanoamps are not settled when init falls.
+     - high
+     - Four parallel copies of each derived branch and replica during init. The summing nodes are tied
+       during init so that the first stage drives no current into the reset of x.
+     - ``wake`` prints the reset errors at the fall of init: x - vqn 7.4 mV and gp - vqp 10.7 mV at tt,
+       taken at the middle of the init edge. About 30 mV of glitch on vqn when the boost ends is open.
+   * - R6
+     - x is VGS of MNO and leaves the cascode window at ff_hot.
+     - high
+     - MNO in moderate inversion at 36 nA (W/L 1/50). Margins printed.
+     - ``ac`` prints the margins of x: 61 and 125 mV at tt, -20 and 197 mV at ff_hot. The low margin is
+       missed at ff_hot.
+   * - R7
+     - Input gates at vssa leave the input stage without headroom at ff_hot with a 0.1 V common mode.
+     - high
+     - Input gates on vbg from a PMOS replica of the input unit over an NMOS copy of the recycling diode.
+       Recycling diodes near 7 UT.
+     - ``first_stage.sp``: cs 40 mV above vdda/2 at tt, -116 mV at ff_hot. ``cmr``: 63.1 dB at tt,
+       38.7 dB at ff_hot.
+   * - R8
+     - The synchroniser and the state register take three cycles, not two.
+     - medium
+     - Three cycles counted. N_INIT = 4 and N_SETTLE = 5, so ready follows a request by 12 cycles.
+     - ``wake``: ready at 366 us at tt and ff_hot.
+   * - R9
+     - The sequencer cannot see vdda.
+     - medium
+     - No fix in the IP. The chip raises en_req only with vdda in range.
+     - None. The rule is stated in the README's integration rules.
+   * - R10
+     - A recycling mirror gain near 5 multiplies the diode's noise by 25.
+     - low
+     - Mirror gain 5/2, with MP1 and MP3 into the diode, and matched devices near 100 um2.
+     - ``noise``: 3.25 uV/rtHz at tt, 3.57 at ff_hot, against the stretch limit of 3.
+   * - R11
+     - The long runs cost minutes for each corner.
+     - medium
+     - The clock stops once ready has risen in ``track``, ``follow`` and the other benches with the
+       sequencer. No planted fault aims at ``follow``.
+     - Whole ``signoff run``: 3.4 minutes for the rows and 1.1 minutes for the planted faults, on 8 cores.
+   * - R12
+     - The current table did not add up.
+     - low
+     - Table corrected.
+     - ``power``: 52.5 nW at tt, with the reference current.
+
+2 Second review
+---------------
+
+A second review of the plan gave one case, entered below. It held for the plan, since the wake bench named
+no input level.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and result
+   * - S1
+     - At ss_cold with inp at 0.1 V the output starts from the mid-rail precharge and needs 5.2 time
+       constants after init falls, so it settles after 400 us and after ready. With a mid-rail input every
+       wake row passes.
+     - high
+     - ``wake`` runs three followers at 0.1 V, mid-rail and vdd - 0.1 V and prints the worst of each
+       figure, and the case has its own row (``wake_settle_low_input_us``).
+     - ``wake`` at tt: 323 us, ready margin 43 us; at ff_hot 329 us and 37 us. At ss_cold the output
+       does not settle (R1), so the case is still open there and listed.
