@@ -34,8 +34,8 @@ Results are from ``signoff run signoff/buffer.toml`` on the schematic unless ano
      - high
      - Off NMOS are stacks (four 0.3u/4u in bias_mirror, five in series for the recycling mirrors,
        two in the precharge path), because L/W of 40 alone still leaked 1.5 nA at ff_hot.
-     - ``pd`` at ff_hot: 10.35 nA against the 10 nA limit (bias 3.9, summing load 2.7, shifters 2.7,
-       output 0.9 nA). Missed and listed.
+     - ``pd`` at ff_hot: 9.49 nA against the 10 nA limit (bias 3.9, level shifters 2.7, summing load
+       1.9, output 0.9 nA). Met with little margin; the design target of 3 nA is not reached.
    * - R3
      - With only the bias gates clamped, the output stage keeps about 36 nA for hundreds of microseconds in
        power-down.

@@ -33,6 +33,13 @@ Each note gives what was seen, its cause and the fix. The runs named are the blo
    fc_load, gated by the 1.2 V init, now ties sp to sn during init. The two cascode branches then carry
    equal currents and the stage drives no current into x whatever the input difference.
 
+1.5 Leakage of the summing load in power-down
+   The ``pd`` bench gave 11.2 nA at ff_hot, 3.5 nA of it in fc_load. The off cascodes left the mirror
+   gate y low, so the PMOS cascodes (W/L 13) and NMOS cascodes (W/L 5) leaked in series. A PMOS on the
+   1.2 V en now pulls y to vdda in power-down (10.35 nA). The remaining path ran from y through the NMOS
+   cascode into sn, which rose to 0.11 V, and through the single tie device to sp, held near vssa through
+   x. The tie is now a stack of two, which gives 9.49 nA at ff_hot.
+
 2 Output stage
 --------------
 

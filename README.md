@@ -48,7 +48,7 @@ that gave no figure, and the open items are listed in `signoff/pending`.
 | Settling from enable, worst of 0.1 V, mid-rail, vdd - 0.1 V | at most 400 us | 323 us | does not settle | 329 us | `wake` |
 | Ready from enable | at most 400 us | 366 us | no figure | 366 us | `wake` |
 | Ready minus settling | at least 0 us | 43 us | no figure | 37 us | `wake` |
-| Power-down current | at most 10 nA | | | 10.35 nA (missed) | `pd` |
+| Power-down current | at most 10 nA | | | 9.49 nA | `pd` |
 | 100 Hz, 50 mV tracking error | at most 2 mV | 0.89 mV | 1.11 mV | 0.85 mV | `track` |
 | 10 Hz rail-to-rail following error | at most 5 mV | 0.37 mV | | | `follow` |
 | Least gain over the input range (stretch) | at least 44 dB | 63.1 dB | no operating point | 38.7 dB | `cmr` |
