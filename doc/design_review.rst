@@ -41,14 +41,15 @@ Results are from ``signoff run signoff/buffer.toml`` on the schematic unless ano
        power-down.
      - high
      - The resets of gp and x close in power-down onto vqp at vdda and vqn at vssa.
-     - ``pd`` after a period enabled: output stage 0.02 nA at tt, 0.94 nA at ff_hot.
+     - ``pd`` after a period enabled: output stage 0.94 nA at ff_hot, and 0.02 nA at tt from
+       ``signoff sim signoff/buffer.toml pd --corner tt``.
    * - R4
      - One kind of reset switch for all nodes: an NMOS on x leaks 3.4 nS at ff_hot, a PMOS cannot pull gp
        down at ss_cold.
      - medium
      - A transmission gate for gp. For x an NMOS of L/W 30 gated by the 1.2 V init, and a second one gated
        by en_ab for power-down.
-     - ``ac`` at ff_hot: 68.8 dB. ``wake`` at ss_cold gives no figure (see S1 and R1).
+     - ``ac`` at ff_hot: 69.2 dB. ``wake`` at ss_cold gives no figure (see S1 and R1).
    * - R5
      - Resets and bias lines charged by a few nanoamps are not settled when init falls.
      - high
@@ -68,7 +69,7 @@ Results are from ``signoff run signoff/buffer.toml`` on the schematic unless ano
      - Input gates on vbg from a PMOS replica of the input unit over an NMOS copy of the recycling diode.
        Recycling diodes near 7 UT.
      - ``first_stage.sp``: cs 40 mV above vdda/2 at tt, -116 mV at ff_hot. ``cmr``: 63.1 dB at tt,
-       38.7 dB at ff_hot.
+       38.9 dB at ff_hot.
    * - R8
      - The synchroniser and the state register take three cycles, not two.
      - medium
@@ -83,13 +84,13 @@ Results are from ``signoff run signoff/buffer.toml`` on the schematic unless ano
      - A recycling mirror gain near 5 multiplies the diode's noise by 25.
      - low
      - Mirror gain 5/2, with MP1 and MP3 into the diode, and matched devices near 100 um2.
-     - ``noise``: 3.25 uV/rtHz at tt, 3.57 at ff_hot, against the stretch limit of 3.
+     - ``noise``: 3.25 uV/rtHz at tt, 3.56 at ff_hot, against the stretch limit of 3.
    * - R11
      - The long runs cost minutes for each corner.
      - medium
      - The clock stops once ready has risen in ``track``, ``follow`` and the other benches with the
        sequencer. No planted fault aims at ``follow``.
-     - Whole ``signoff run``: 3.4 minutes for the rows and 1.1 minutes for the planted faults, on 8 cores.
+     - Whole ``signoff run``: about 4.5 minutes for the whole of CI on 8 cores, 0.9 minutes of it for the planted faults.
    * - R12
      - The current table did not add up.
      - low
@@ -118,5 +119,5 @@ no input level.
      - high
      - ``wake`` runs three followers at 0.1 V, mid-rail and vdd - 0.1 V and prints the worst of each
        figure, and the case has its own row (``wake_settle_low_input_us``).
-     - ``wake`` at tt: 323 us, ready margin 43 us; at ff_hot 329 us and 37 us. At ss_cold the output
+     - ``wake`` at tt: 323 us, ready margin 43 us; at ff_hot 328 us and 38 us. At ss_cold the output
        does not settle (R1), so the case is still open there and listed.

@@ -41,18 +41,18 @@ that gave no figure, and the open items are listed in `signoff/pending`.
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | Analog-supply power | at most 75 nW | 52.5 nW | | | `power` |
-| DC loop gain | at least 50 dB | 81.2 dB | no operating point | 68.8 dB | `ac` |
-| Unity-gain frequency | at least 4 kHz | 5.36 kHz | no operating point | 5.72 kHz | `ac` |
-| Phase margin | at least 55 deg | 67.9 deg | no operating point | 70.1 deg | `ac` |
+| DC loop gain | at least 50 dB | 81.2 dB | no operating point | 69.2 dB | `ac` |
+| Unity-gain frequency | at least 4 kHz | 5.36 kHz | no operating point | 5.74 kHz | `ac` |
+| Phase margin | at least 55 deg | 67.9 deg | no operating point | 70.0 deg | `ac` |
 | Offset, sigma of 30 samples | at most 10 mV | 2.91 mV | | | `offset` |
-| Settling from enable, worst of 0.1 V, mid-rail, vdd - 0.1 V | at most 400 us | 323 us | does not settle | 329 us | `wake` |
+| Settling from enable, worst of 0.1 V, mid-rail, vdd - 0.1 V | at most 400 us | 323 us | does not settle | 328 us | `wake` |
 | Ready from enable | at most 400 us | 366 us | no figure | 366 us | `wake` |
-| Ready minus settling | at least 0 us | 43 us | no figure | 37 us | `wake` |
+| Ready minus settling | at least 0 us | 43 us | no figure | 38 us | `wake` |
 | Power-down current | at most 10 nA | | | 9.49 nA | `pd` |
-| 100 Hz, 50 mV tracking error | at most 2 mV | 0.89 mV | 1.11 mV | 0.85 mV | `track` |
+| 100 Hz, 50 mV tracking error | at most 2 mV | 0.89 mV | 1.11 mV | 0.84 mV | `track` |
 | 10 Hz rail-to-rail following error | at most 5 mV | 0.37 mV | | | `follow` |
-| Least gain over the input range (stretch) | at least 44 dB | 63.1 dB | no operating point | 38.7 dB | `cmr` |
-| Input noise at 100 Hz (stretch) | at most 3 uV/rtHz | 3.25 | no operating point | 3.57 | `noise` |
+| Least gain over the input range (stretch) | at least 44 dB | 63.1 dB | no operating point | 38.9 dB | `cmr` |
+| Input noise at 100 Hz (stretch) | at most 3 uV/rtHz | 3.25 | no operating point | 3.56 | `noise` |
 | Model GBW against the transistors | within 15 % | not built | | | |
 
 At ss_cold the DC level of the quasi-floating gate is set by leakage, because the pseudo-resistor passes
