@@ -1,8 +1,9 @@
 # Bulk-driven rail-to-rail buffer on IHP SG13G2
 
-A hard-macro unity-gain buffer for the ECG path of a wearable chip. It runs from a 0.55 to 0.65 V analog rail
-at about 53 nW, and wakes from power-down in under 400 us under a small sequencer in the 1.2 V domain, so
-that the front end can be duty-cycled between heartbeats. Its input stage drives sg13_lv PMOS pairs at their
+A hard-macro unity-gain buffer for the ECG path of a wearable chip, for a 0.55 to 0.65 V analog rail. At
+0.6 V and 27 C it draws 52.5 nW and wakes from power-down within 323 us, with ready at 366 us, under a small
+sequencer in the 1.2 V domain, so that the front end can be duty-cycled between heartbeats. The slow, cold
+corner is not working yet (section 2). Its input stage drives sg13_lv PMOS pairs at their
 n-wells, split 1:2:2, and recycles their scaled currents through cross-connected NMOS mirrors into a folded
 cascode, which raises the weak bulk transconductance without added current. A class-AB output with a
 quasi-floating PMOS gate drives 5 pF. Every block is a hand-written SPICE subcircuit on the kit's devices.
