@@ -9,7 +9,7 @@ PYTHON    ?= python3
 JOBS      ?= $(shell nproc)
 TYPICAL   := build/signoff/typical
 
-.PHONY: all rtl typical test pytest signoff blocks clean
+.PHONY: all rtl typical test pytest signoff blocks crossings clean layout layout-png kit-rules
 
 all: rtl
 
@@ -29,27 +29,57 @@ typical: rtl
 
 # ---- Tests ----
 
-test: pytest signoff
+test: pytest signoff kit-rules
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
-	signoff run $(CONFIG)
+# every configuration in signoff/, the locked limits aside
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# ---- Block benches, outside sign-off ----
+signoff: rtl layout
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-BLOCK_BENCHES := $(wildcard benches/blocks/*.sp)
+# ---- Drawn input core ----
 
-blocks: $(BLOCK_BENCHES:benches/blocks/%.sp=build/blocks/%.log)
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+GDS            := build/gds/bd_input.gds
 
-build/blocks/.spiceinit:
-	mkdir -p build/blocks
-	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $@
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/bd_input.py
 
-build/blocks/%.log: benches/blocks/%.sp | build/blocks/.spiceinit
-	cd build/blocks && PDK=ihp-sg13g2 ngspice -b $(abspath $<) > $(notdir $@) 2>&1
-	@grep -E '^[a-z_0-9]+ *= ' $@ || true
+layout-png: layout
+	$(KLAYOUT_PYTHON) layout/plot_layout.py $(GDS) doc/plots/bd_input_layout.png
+
+kit-rules: layout
+	$(KLAYOUT_PYTHON) scripts/kit_rules.py $(GDS)
+
+# ---- Block benches and crossings, outside sign-off ----
+
+CORNER        ?= tt
+BLOCK_NAMES   := $(notdir $(basename $(wildcard benches/blocks/*.sp)))
+CROSSINGS     := ss_cold ff_hot_low ss_hot ff_cold ss_bcs ff_wcs
+BLOCK_DIR      = build/blocks/$(CORNER)
+
+blocks:
+	mkdir -p $(BLOCK_DIR)
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(BLOCK_DIR)/.spiceinit
+	echo "set num_threads=1" >> $(BLOCK_DIR)/.spiceinit
+	$(PYTHON) scripts/block_corner.py $(CORNER) > $(BLOCK_DIR)/setup.spice
+	@for name in $(BLOCK_NAMES); do \
+	    (cd $(BLOCK_DIR) && PDK=ihp-sg13g2 ngspice -b $(abspath benches/blocks)/$$name.sp > $$name.log 2>&1) \
+	        || echo "$$name at $(CORNER): ngspice exited with an error"; \
+	    echo "---- $$name at $(CORNER)"; \
+	    grep -E '^[a-z_0-9]+ *= ' $(BLOCK_DIR)/$$name.log || echo "$$name at $(CORNER): no figures"; \
+	done
+
+# The buffer's loop at the supply and temperature crossings; passive crossings have no
+# sign-off corner, so they are covered by the block benches alone.
+crossings: rtl
+	@for corner in $(CROSSINGS); do $(MAKE) --no-print-directory blocks CORNER=$$corner; done
+	signoff sim $(CONFIG) ac wake --corner ff_hot --at vdd=0.55 --out build/crossings/ff_hot_low
+	signoff sim $(CONFIG) ac wake --corner ss_cold --at temp=70 --out build/crossings/ss_hot
+	signoff sim $(CONFIG) ac wake --corner ff_hot --at temp=0 --out build/crossings/ff_cold
 
 clean:
 	rm -rf build

@@ -21,19 +21,35 @@ but ut 0 v = 8.617333e-5 * (temper + 273.15)
 
 .control
 set num_threads=1
+set plot_before = "$curplot"
 op
+strcmp same_plot "$curplot" "$plot_before"
+if $same_plot = 0
+  echo "no operating point"
+  quit 1
+end
 let x = v(xdut.xbuffer.xcore.x)
 let gp_error = 1e3 * (v(xdut.xbuffer.xcore.xoutput.gp) - v(xdut.xbuffer.xcore.vqp))
 let x_low_margin = 1e3 * (x - 8 * v(ut))
 let x_high_margin = 1e3 * (v(vdda) - 8 * v(ut) - x)
 let idd = -1e9 * i(vdda)
+let vqr_v = v(xdut.xbuffer.xcore.vqr)
+let replica_vsg_mv = 1e3 * (v(xdut.xbuffer.xcore.vqp) - vqr_v)
 echo "x_v = $&x"
 echo "x_low_margin_mv = $&x_low_margin"
 echo "x_high_margin_mv = $&x_high_margin"
 echo "gp_minus_vqp_mv = $&gp_error"
 echo "idd_na = $&idd"
+echo "vqr_v = $&vqr_v"
+echo "replica_vsg_mv = $&replica_vsg_mv"
 
+set plot_before = "$curplot"
 ac dec 20 0.01 1meg
+strcmp same_plot "$curplot" "$plot_before"
+if $same_plot = 0
+  echo "the ac analysis made no plot"
+  quit 1
+end
 let loop = -v(out) / v(inn)
 let loop_db = db(loop)
 let loop_phase = 180 / pi * cph(loop)

@@ -23,21 +23,29 @@ set gain_min = 1e3
 set levels_run = 0
 
 * levels from 0.1 V to vdd - 0.1 V in four equal steps
-* A failed meas leaves gain_cm at -1000, so a level that did not run fails the row.
+* A failed analysis leaves the previous plot current, so each level checks that its own
+* ac made a new plot before it is read, and a level that did not run fails the row.
 foreach step 0 1 2 3 4
   let level = 0.1 + $step * ($supply - 0.2) / 4
   alter vin dc = $&level
+  set plot_before = "$curplot"
   ac dec 10 0.01 1
-  let loop_db = db(-v(out) / v(inn))
-  let gain_cm = -1000
-  meas ac gain_cm find loop_db at=0.01
-  echo "gain_db_level$step = $&gain_cm"
-  if gain_cm < $gain_min
-    set gain_min = "$&gain_cm"
+  strcmp same_plot "$curplot" "$plot_before"
+  if $same_plot = 0
+    echo "level $step: the ac analysis made no plot"
+  else
+    let loop_db = db(-v(out) / v(inn))
+    let gain_cm = -1000
+    meas ac gain_cm find loop_db at=0.01
+    echo "gain_db_level$step = $&gain_cm"
+    if gain_cm < $gain_min
+      set gain_min = "$&gain_cm"
+    end
+    let levels_run = $levels_run + 1
+    set levels_run = "$&levels_run"
   end
-  let levels_run = $levels_run + 1
-  set levels_run = "$&levels_run"
 end
+echo "levels_run = $levels_run"
 if $levels_run < 5
   set gain_min = -1000
 end

@@ -14,7 +14,13 @@ xdut vdda 0 inp out out en init vddd buffer_loaded
 .control
 set num_threads=1
 * one decade from 10 Hz to 100 Hz, read at its ends, since meas does not read a noise analysis
+set plot_before = "$curplot"
 noise v(out) vin dec 10 10 100
+strcmp same_plot "$curplot" "$plot_before"
+if $same_plot = 0
+  echo "the noise analysis made no plot"
+  quit 1
+end
 setplot noise1
 let last = length(inoise_spectrum) - 1
 let vn_10hz_uv = 1e6 * inoise_spectrum[0]

@@ -55,10 +55,24 @@ Each note gives what was seen, its cause and the fix. The runs named are the blo
    The channel charge of the x switch moved x by 5.4 mV when init fell at ff_hot. The switch was
    shortened to L/W 30, the least that the leakage rule allows, which gives 4.7 mV.
 
-2.4 gp away from vqp at ss_cold (open)
-   At ss_cold the DC level of gp is 21.9 mV above vqp, against the 5 mV aim. The pseudo-resistor's
-   conductance at VGS = 0 falls about 30 times from tt to ss_cold, while the gate leakage of MPO falls
-   only about 3 times. A pseudo-resistor of another kind is needed, and this is still open.
+2.4 gp away from vqp at ss_cold
+   At ss_cold the DC level of gp was 21.9 mV above vqp, against the 5 mV aim. The pseudo-resistor's
+   conductance at VGS = 0 fell about 30 times from tt to ss_cold, while the gate leakage of MPO fell
+   only about 3 times. The pseudo-resistor now has its gate on vqr, one VSG of a wide PMOS replica
+   below vqp, so its conductance follows iref. ``ac`` gives gp - vqp of 0.1 to 0.6 mV at every corner.
+
+2.5 Pseudo-resistor replica in series with the vqp sink
+   The first replica carried the whole 3 nA sink of vqp. At ss_cold vqp is near 0.21 V and the
+   replica's VSG near 0.16 V, so the sink ran in triode and its current fell. vqp then rose, and with it
+   the class-AB current fell to 40 % (14.7 nA in MPO in a wake-up transient). The replica now has a
+   1 nA sink of its own, and vqp keeps a 2 nA sink, so a sink in triode moves only vqr.
+
+2.6 Pseudo-resistor conductance at ff_hot
+   At 1/20 of the replica's density the pseudo-resistor gave 1.8 nS at ss_cold and 7.2 nS at ff_hot,
+   which put the corner of Cq at 1.43 kHz, above GBW / 10. The replica's VSG is only about 13 mV at
+   ff_hot, so the replica is out of saturation and needs more forward current than its drain current
+   suggests. The pseudo-resistor now runs at 1/80 of the density, which gives 0.45 to 2.5 nS and a
+   corner of 84 to 560 Hz (``output_stage.sp`` at ss_cold and ff_hot).
 
 3 Bias and level shifters
 -------------------------
@@ -116,6 +130,21 @@ Each note gives what was seen, its cause and the fix. The runs named are the blo
    and the two divider wells inside classab_out are their junction capacitance alone (``cparasitic``).
    The pending list carries this as a tool row.
 
-4.5 Wrong kit in the shell
+4.5 Operating point at ss_cold without a shunt
+   With rshunt removed, ``op`` failed at ss_cold and in 7 of 30 mismatch samples at tt. Operating points
+   found with shunts of 1 pS and 10 pS were compared node by node, and the nodes that moved by tenths of
+   a volt were the internal nodes of boost copies whose gates are lifted to vdda (bp1, bp2, bsb1, bsb2
+   and csrb in bias_mirror). In operation they are set only by the leakage of off devices, and the PSP
+   devices add no gmin, so Newton's method could not converge. With 100 GOhm test resistors on those five
+   nodes in a scratch copy, the operating point was found at ss_cold. The boost copies were then rebuilt
+   so that every node has a conducting path in every state (section 3).
+
+4.6 A failed level read the previous plot
+   The ``cmr`` bench printed 63.08 dB twice at tt, because the operating point of the second level failed
+   and ``meas`` read the first level's plot. Each analysis in ``ac``, ``noise`` and ``cmr`` now compares
+   the current plot's name before and after it runs (``strcmp``), and a level that made no plot does not
+   count. All five levels now converge at every corner.
+
+4.7 Wrong kit in the shell
    The shell's PDK pointed at another kit, so the IHP models did not load in plain ngspice runs.
    Block benches are run with PDK=ihp-sg13g2, which the Makefile sets.

@@ -2,7 +2,7 @@
 * bias_mirror.spice  bias lines from iref, power-down clamps, init boost
 *------------------------------------------------------------------------------
 
-.subckt bias_mirror vdda vssa iref en en_a en_ab init init_a vbp vbg vbnc vbpc vqp vqn
+.subckt bias_mirror vdda vssa iref en en_a en_ab init init_a vbp vbg vbnc vbpc vqp vqn vqr
 
 *------------------------------------------------------------------------------
 * Reference input
@@ -19,7 +19,7 @@ xsdc   sda2 en_a vbp  vssa sg13_lv_nmos w=0.3u l=10u    $ three-stack
 *------------------------------------------------------------------------------
 * Branch sources from vbp
 *------------------------------------------------------------------------------
-xsg    csr  vbp  vdda vdda sg13_lv_pmos w=1.2u l=10u    $ 3 nA
+xsg    csr  vbp  vdda vdda sg13_lv_pmos w=1.6u l=10u    $ 4 nA, two input units at their 2 nA
 xsnc   vbnc vbp  vdda vdda sg13_lv_pmos w=1.2u l=10u    $ 3 nA
 xsqn   vqn  vbp  vdda vdda sg13_lv_pmos w=1.2u l=10u    $ 3 nA
 * A 0.4u source runs 22 % high from its narrow width, so the 1 nA source is
@@ -81,9 +81,19 @@ xrqpc  vqp  vqp  rp2  vdda sg13_lv_pmos w=0.5u l=0.5u        $ stack
 xkpca  vbpc vbn  kpc1 vssa sg13_lv_nmos w=0.45u l=10u ng=3 $ 3 nA, three vbn units
 xkpcb  kpc1 vbn  kpc2 vssa sg13_lv_nmos w=0.45u l=10u ng=3   $ stack
 xkpcc  kpc2 vbn  vssa vssa sg13_lv_nmos w=0.45u l=10u ng=3   $ stack
-xkqpa  vqp  vbn  kqp1 vssa sg13_lv_nmos w=0.45u l=10u ng=3 $ 3 nA
-xkqpb  kqp1 vbn  kqp2 vssa sg13_lv_nmos w=0.45u l=10u ng=3   $ stack
-xkqpc  kqp2 vbn  vssa vssa sg13_lv_nmos w=0.45u l=10u ng=3   $ stack
+xkqpa  vqp  vbn  kqp1 vssa sg13_lv_nmos w=0.3u l=10u ng=2 $ 2 nA, with 1 nA more through xrqr
+xkqpb  kqp1 vbn  kqp2 vssa sg13_lv_nmos w=0.3u l=10u ng=2    $ stack
+xkqpc  kqp2 vbn  vssa vssa sg13_lv_nmos w=0.3u l=10u ng=2    $ stack
+
+* Pseudo-resistor gate bias. A wide PMOS diode from vqp sets vqr one VSG below it, and the
+* pseudo-resistor in classab_out runs at a fixed fraction of its density, so its conductance
+* follows iref instead of leakage. vqp is near 0.23 V at ss_cold, so the 1 nA sink under vqr
+* has little headroom there. It is kept apart from the vqp sink, because in triode it would
+* otherwise move vqp and with it the class-AB current.
+xrqr   vqr  vqr  vqp  vqp  sg13_lv_pmos w=40u l=1u ng=8   $ W/L 40, low VSG at 1 nA
+xkqra  vqr  vbn  kqr1 vssa sg13_lv_nmos w=0.15u l=10u     $ 1 nA, one vbn unit
+xkqrb  kqr1 vbn  kqr2 vssa sg13_lv_nmos w=0.15u l=10u     $ stack
+xkqrc  kqr2 vbn  vssa vssa sg13_lv_nmos w=0.15u l=10u     $ stack
 
 *------------------------------------------------------------------------------
 * Power-down clamps
@@ -93,6 +103,7 @@ xcbp   vbp  en   vdda vdda sg13_lv_pmos w=0.3u l=0.5u        $ small gate, fully
 xcbg   vbg  en   vdda vdda sg13_lv_pmos w=0.3u l=0.5u        $ small gate, fully on at VSG = vdda
 xcbpc  vbpc en   vdda vdda sg13_lv_pmos w=0.3u l=0.5u        $ small gate, fully on at VSG = vdda
 xcqp   vqp  en   vdda vdda sg13_lv_pmos w=0.3u l=0.5u        $ small gate, fully on at VSG = vdda
+xcqr   vqr  en   vdda vdda sg13_lv_pmos w=0.3u l=0.5u        $ small gate, fully on at VSG = vdda
 * NMOS clamps return to en_a, which is at vdda in operation. The line is then
 * the source and the gate sits below it, which cuts the leakage at ff_hot from
 * nanoamps to tens of picoamps. In power-down en_a is low and the clamp pulls

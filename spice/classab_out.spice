@@ -2,7 +2,7 @@
 * classab_out.spice  class-AB push-pull output with quasi-floating PMOS gate
 *------------------------------------------------------------------------------
 
-.subckt classab_out vdda vssa x out vqp vqn en en_ab init init_ab
+.subckt classab_out vdda vssa x out vqp vqn vqr en en_ab init init_ab
 
 *------------------------------------------------------------------------------
 * Output pair
@@ -17,8 +17,9 @@ XMPO   out  gp      vdda vdda sg13_lv_pmos w=2u   l=0.5u ng=4
 * Compensation and coupling
 *------------------------------------------------------------------------------
 
-* 2.5 pF Miller capacitor, bottom plate on the low-impedance out
-XCC    x    out     cap_cmim w=40.8u l=40.8u
+* 2.25 pF Miller capacitor, bottom plate on the low-impedance out. It puts the GBW near
+* 7.5 kHz at tt, so that the slow process at 70 C, 0.55 V and 4 nA still gives 5 kHz.
+XCC    x    out     cap_cmim w=38.7u l=38.7u
 * 0.6 pF, 0.95 of the gp node, and large enough to keep the gp corner below GBW/10 at ff_hot
 XCQ    gp   x       cap_cmim w=20u   l=20u
 
@@ -26,9 +27,11 @@ XCQ    gp   x       cap_cmim w=20u   l=20u
 * Pseudo-resistor from vqp to gp
 *------------------------------------------------------------------------------
 
-* One square at VGS = 0, about 11 GOhm at tt. The gate leakage of MPO lifts gp, so the gate
-* and well sit on vqp: the device then conducts as a diode and the error stays at a few mV.
-XMR    gp   vqp     vqp  vqp  sg13_lv_pmos w=1u   l=1u   ng=1
+* Gate on vqr, a replica VSG below vqp, so the device runs at 1/80 of the replica's density.
+* The replica leaves saturation at ff_hot, where its VSG is small, so the conductance is
+* four times higher there than at ss_cold. The size keeps the corner with Cq below GBW / 10
+* at ff_hot.
+XMR    gp   vqr     vqp  vqp  sg13_lv_pmos w=0.5u l=1u   ng=1
 
 *------------------------------------------------------------------------------
 * Reset of gp onto vqp

@@ -2,16 +2,8 @@
 *------------------------------------------------------------------------------
 * first_stage.sp  block bench of bd_input and fc_load
 *------------------------------------------------------------------------------
-.lib cornerMOSlv.lib mos_tt
-.lib cornerCAP.lib cap_typ
-.lib cornerRES.lib res_typ
-.lib cornerDIO.lib dio_tt
-.temp 27
-.include ../../spice/bd_input.spice
-.include ../../spice/fc_load.spice
+.include setup.spice
 
-.param vdd  = 0.6
-.param iref = 5n
 .param ibr  = {0.6*iref}
 .param vxdc = 0.27
 .option method=gear reltol=1e-4
@@ -26,6 +18,7 @@ vcmp   inp    0      dc {vdd/2} ac 1
 vcmn   inn    0      dc {vdd/2}
 ven    en     0      1.2
 vinit  init   0      0
+vut    put    0      {8.617333e-5*(temp_c+273.15)}
 
 *------------------------------------------------------------------------------
 * bias replicas, as published for bias_mirror
@@ -33,7 +26,7 @@ vinit  init   0      0
 xrbp   vbp    vbp    vdda   vdda   sg13_lv_pmos w=2u   l=10u ng=1
 ibp    vbp    0      {iref}
 
-ibg    vdda   csr    {ibr}
+ibg    vdda   csr    {0.8*iref}
 xrbgp  vbg    vbg    csr    csr    sg13_lv_pmos w=20u  l=10u ng=2
 xrbg1  vbg    vbg    rbg1   0      sg13_lv_nmos w=2.4u l=10u ng=4
 xrbg2  rbg1   vbg    rbg2   0      sg13_lv_nmos w=2.4u l=10u ng=4
@@ -71,10 +64,9 @@ lx2    x2     xh     1e14
 *------------------------------------------------------------------------------
 .control
 set num_threads=1
-let ut = 1.380649e-23*(27+273.15)/1.602177e-19
-
 * operating point
 op
+let ut = v(put)
 let cs        = v(xin.cs)
 let vsp       = v(sp)
 let vsn       = v(sn)

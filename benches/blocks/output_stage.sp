@@ -6,15 +6,8 @@
 * Corner
 *------------------------------------------------------------------------------
 
-.lib cornerMOSlv.lib mos_tt
-.lib cornerCAP.lib cap_typ
-.lib cornerRES.lib res_typ
-.lib cornerDIO.lib dio_tt
-.temp 27
-.param vdd=0.6   vdig=1.2   iq=3n   ut=25.86m
-
-.include sg13g2_stdcell.spice
-.include ../../spice/classab_out.spice
+.include setup.spice
+.param vdig={vddd}   iq={0.6*iref}   ut={8.617333e-5*(temp_c+273.15)}
 
 .option method=gear reltol=1e-4
 
@@ -91,9 +84,15 @@ Ben    enc    0 v={min(max(v(en)/{vdig},0),1)}
 Binit  initc  0 v={min(max(v(init)/{vdig},0),1)}
 Bpd    pdc    0 v={1-min(max(v(en)/{vdig},0),1)}
 Bqn0   vddb vqn i={iq*v(enc)}
-Bqp0   vqp  0   i={iq*v(enc)}
+Bqp0   vqp  0   i={2*iq/3*v(enc)}
 Xrn0   vqn nrep
 Xrp0   vqp vddb prep
+
+* gate bias of the pseudo-resistor, as in bias_mirror: a third of the vqp current
+* through a wide PMOS diode under vqp
+XRQR   vqr vqr vqp vqp sg13_lv_pmos w=40u l=1u ng=8
+Bqr0   vqr  0   i={iq/3*v(enc)}
+Sqr    vqr vddb pdc 0 swbench
 Bqn1   vddb rn1 i={iq*v(enc)}
 Bqn2   vddb rn2 i={iq*v(enc)}
 Bqn3   vddb rn3 i={iq*v(enc)}
@@ -155,7 +154,7 @@ Cload  outc 0  {cload}
 * Device under test
 *------------------------------------------------------------------------------
 
-Xdut   vdda 0 x out vqp vqn en en_ab init init_ab classab_out
+Xdut   vdda 0 x out vqp vqn vqr en en_ab init init_ab classab_out
 
 *------------------------------------------------------------------------------
 * Analyses
@@ -166,7 +165,12 @@ set num_threads=1
 set noaskquit
 
 * operating point of the closed loop
+save all @n.xdut.xmr.nsg13_lv_pmos[gds]
 op
+let g_pseudo_ns = @n.xdut.xmr.nsg13_lv_pmos[gds]*1e9
+let vqr_v = v(vqr)
+echo "g_pseudo_ns  = $&g_pseudo_ns"
+echo "vqr_v        = $&vqr_v"
 let vdd_v  = v(vdda)
 let ut_v   = v(put)
 let x_v    = v(x)
