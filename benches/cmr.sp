@@ -3,6 +3,9 @@
 .include $ROOT/spice/buffer.spice
 .include $ROOT/benches/include/harness.spice
 
+* KLU finds the operating point at ss_cold, where the default sparse solver does not
+.option klu
+
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 xdrive en init vddd 0 static_drive

@@ -4,11 +4,11 @@
 #------------------------------------------------------------------------------
 """Reads the table that the wake bench writes and prints its figures.
 
-The table has one time column and named columns: en_req, en, ready, init, and
-for each device under test k: out_k, and optionally x_k, vqn_k, gp_k, vqp_k.
-Every wake-up starts at a rising edge of en_req and ends where en falls, or at
-the end of the run. Its settled value is the mean of out over the last
-SETTLED_WINDOW of that span.
+The table has one time column and named columns: en_req, en, init, ready, and
+for each device under test k: out_k, x_k, gp_k and one column for each bias
+line in LINES (vbp_k and so on). Every wake-up starts at a rising edge of
+en_req and ends where en falls, or at the end of the run. A signal's settled
+value is its mean over the last SETTLED_WINDOW of that span.
 """
 
 import math
@@ -17,6 +17,11 @@ import sys
 
 SETTLED_WINDOW = 20e-6
 TOLERANCE = 0.01
+LINES = ("vbp", "vbg", "vbnc", "vbpc", "vqp", "vqn", "vqr")
+RESETS = ("x", "gp")
+# Switches and clamps act while en or init is still above half its swing, so a
+# wake-up is cut, and the lines are read, where the falling edge begins.
+EDGE = 0.9
 
 
 class MeasureError(Exception):
@@ -49,12 +54,12 @@ def read_table(path):
     return columns
 
 
-def crossings(time, signal, direction):
-    """Times where signal crosses half its full swing, rising (+1) or falling (-1)."""
+def crossings(time, signal, direction, fraction=0.5):
+    """Times where signal crosses a fraction of its full swing, rising (+1) or falling (-1)."""
     low, high = min(signal), max(signal)
     if high - low <= 0:
         return []
-    level = 0.5 * (low + high)
+    level = low + fraction * (high - low)
     found = []
     for i in range(1, len(signal)):
         before, after = signal[i - 1] - level, signal[i] - level
@@ -109,6 +114,20 @@ def settle_time(time, out, start, stop):
     return exit_time, settled
 
 
+def spans(columns):
+    """(start, stop) of each wake-up: en_req rises, en falls or the run ends."""
+    time = columns["time"]
+    requests = crossings(time, columns["en_req"], +1)
+    if not requests:
+        raise MeasureError("en_req never rises")
+    en_falls = crossings(time, columns["en"], -1, EDGE)
+    found = []
+    for start in requests:
+        stops = [t for t in en_falls if t > start]
+        found.append((start, stops[0] if stops else time[-1]))
+    return found
+
+
 def measure(columns):
     for name in ("en_req", "en", "ready"):
         if name not in columns:
@@ -121,16 +140,9 @@ def measure(columns):
     if not outputs:
         raise MeasureError("no out_ column")
 
-    requests = crossings(time, columns["en_req"], +1)
-    en_falls = crossings(time, columns["en"], -1)
     ready_rises = crossings(time, columns["ready"], +1)
-    if not requests:
-        raise MeasureError("en_req never rises")
-
     results = []
-    for number, start in enumerate(requests, start=1):
-        stops = [t for t in en_falls if t > start]
-        stop = stops[0] if stops else time[-1]
+    for number, (start, stop) in enumerate(spans(columns), start=1):
         readies = [t for t in ready_rises if start < t < stop]
         if not readies:
             raise MeasureError(f"wake {number}: ready never rises")
@@ -148,24 +160,69 @@ def measure(columns):
     return results
 
 
-def reset_errors(columns):
-    """x - vqn and gp - vqp of each case at each fall of init."""
+def entry_before(time, signal, start, fall, settled):
+    """How long before fall the signal came within TOLERANCE of settled.
+
+    The answer is negative when the signal is still outside its band at fall,
+    by the time it then takes to enter it.
+    """
+    band = TOLERANCE * abs(settled)
+
+    def outside(i):
+        return abs(signal[i] - settled) > band
+
+    def crossing(i):
+        before = abs(signal[i - 1] - settled) - band
+        after = abs(signal[i] - settled) - band
+        fraction = before / (before - after)
+        return time[i - 1] + fraction * (time[i] - time[i - 1])
+
+    if abs(value_at(time, signal, fall) - settled) <= band:
+        last_out = None
+        for i in range(len(time)):
+            if time[i] > fall:
+                break
+            if time[i] >= start and outside(i):
+                last_out = i
+        if last_out is None:
+            return fall - start
+        return fall - crossing(last_out + 1)
+    for i in range(1, len(time)):
+        if time[i] > fall and outside(i - 1) and not outside(i):
+            return fall - crossing(i)
+    raise MeasureError("signal never within its band after init falls")
+
+
+def startup(columns):
+    """Start-up margin of every bias line and reset error of x and gp, each wake-up and case."""
     if "init" not in columns:
-        return []
+        raise MeasureError("column init missing")
     time = columns["time"]
-    errors = []
-    for number, fall in enumerate(crossings(time, columns["init"], -1), start=1):
-        for name in sorted(columns):
-            if not name.startswith("x_"):
-                continue
-            case = name[len("x_"):]
-            pairs = (("x", "vqn"), ("gp", "vqp"))
-            for node, reference in pairs:
-                a, b = f"{node}_{case}", f"{reference}_{case}"
-                if a in columns and b in columns:
-                    error = value_at(time, columns[a], fall) - value_at(time, columns[b], fall)
-                    errors.append((number, case, f"{node}_reset_mv", 1e3 * error))
-    return errors
+    digital_swing("init", columns["init"], max(columns["en_req"]))
+    init_falls = crossings(time, columns["init"], -1, EDGE)
+    cases = sorted(name[len("out_"):] for name in columns if name.startswith("out_"))
+    margins, errors = [], []
+    for number, (start, stop) in enumerate(spans(columns), start=1):
+        falls = [t for t in init_falls if start < t < stop]
+        if not falls:
+            raise MeasureError(f"wake {number}: init never falls")
+        fall = falls[0]
+        for case in cases:
+            for node in LINES + RESETS:
+                name = f"{node}_{case}"
+                if name not in columns:
+                    raise MeasureError(f"column {name} missing")
+                signal = columns[name]
+                settled = mean_between(time, signal, stop - SETTLED_WINDOW, stop)
+                if node in LINES:
+                    try:
+                        margin = entry_before(time, signal, start, fall, settled)
+                    except MeasureError as problem:
+                        raise MeasureError(f"wake {number}, {name}: {problem}")
+                    margins.append((number, case, node, margin))
+                else:
+                    errors.append((number, case, node, value_at(time, signal, fall) - settled))
+    return margins, errors
 
 
 def main(argv):
@@ -174,18 +231,21 @@ def main(argv):
     try:
         columns = read_table(path)
         results = measure(columns)
-        errors = reset_errors(columns)
+        margins, errors = startup(columns)
     except (OSError, MeasureError) as problem:
         print(f"wake_measure: {problem}", file=sys.stderr)
         return 1
 
     for r in results:
         print(f"wake{r['wake']}_{r['case']}_settle_us = {1e6 * r['t_settle']:.3f}")
-    for number, case, label, value in errors:
-        print(f"wake{number}_{case}_{label} = {value:.3f}")
+    for number, case, node, margin in margins:
+        print(f"wake{number}_{case}_{node}_startup_us = {1e6 * margin:.3f}")
+    for number, case, node, error in errors:
+        print(f"wake{number}_{case}_{node}_reset_mv = {1e3 * error:.3f}")
     print(f"t_settle_us = {1e6 * max(r['t_settle'] for r in results):.3f}")
     print(f"t_ready_us = {1e6 * max(r['t_ready'] for r in results):.3f}")
     print(f"ready_margin_us = {1e6 * min(r['margin'] for r in results):.3f}")
+    print(f"startup_margin_us = {1e6 * min(m[3] for m in margins):.3f}")
     return 0
 
 

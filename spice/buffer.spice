@@ -15,10 +15,10 @@ xshift_en   vdda_shift vssa en   en_a   en_ab   level_down
 xshift_init vdda_shift vssa init init_a init_ab level_down
 
 * bias, input stage, summing load, output stage
-xbias   vdda_bias vssa iref en en_a en_ab init init_a vbp vbg vbnc vbpc vqp vqn vqr bias_mirror
+xbias   vdda_bias vssa iref en en_a en_ab init init_a vbp vbg vbnc vbpc vqp vqn vqr init_ab vqg bias_mirror
 xinput  vdda_input vssa inp inn vbp vbg sp sn bd_input
 xload   vdda_load vssa sp sn vbnc vbpc x en init fc_load
-xoutput vdda_output vssa x out vqp vqn vqr en en_ab init init_ab classab_out
+xoutput vdda_output vssa x out vqp vqn vqr en en_ab init init_ab vqg classab_out
 
 * Well junctions of the six input devices of bd_input and of the pseudo-resistor of
 * classab_out, placed here because the sign-off reads no ddnwpsub inside a listed cell.
@@ -38,6 +38,7 @@ xcw_vbpc vbpc  vssa cparasitic c=8f
 xcw_vqp  vqp   vssa cparasitic c=8f
 xcw_vqn  vqn   vssa cparasitic c=8f
 xcw_vqr  vqr   vssa cparasitic c=8f
+xcw_vqg  vqg   vssa cparasitic c=8f
 xcw_sp   sp    vssa cparasitic c=4f
 xcw_sn   sn    vssa cparasitic c=4f
 xcw_x    x     vssa cparasitic c=6f

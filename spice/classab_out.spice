@@ -2,7 +2,7 @@
 * classab_out.spice  class-AB push-pull output with quasi-floating PMOS gate
 *------------------------------------------------------------------------------
 
-.subckt classab_out vdda vssa x out vqp vqn vqr en en_ab init init_ab
+.subckt classab_out vdda vssa x out vqp vqn vqr en en_ab init init_ab vqg
 
 *------------------------------------------------------------------------------
 * Output pair
@@ -34,23 +34,28 @@ XCQ    gp   x       cap_cmim w=20u   l=20u
 XMR    gp   vqr     vqp  vqp  sg13_lv_pmos w=0.5u l=1u   ng=1
 
 *------------------------------------------------------------------------------
-* Reset of gp onto vqp
+* Reset of gp onto vqg
 *------------------------------------------------------------------------------
 
-* Transmission gate closed in init. A second PMOS leg on the 1.2 V en also closes it in
-* power-down, when vqp is at vdda, and is held 0.6 V beyond off in operation.
-XMGN   gp   init    vqp  vssa sg13_lv_nmos w=0.3u l=0.5u ng=1 $ minimum diffusion on gp
-XMGP   gp   init_ab vqp  vdda sg13_lv_pmos w=0.3u l=0.5u ng=1 $ same
-XMGE   gp   en      vqp  vdda sg13_lv_pmos w=0.3u l=0.5u ng=1 $ same
+* Transmission gate closed in init. vqg is the vqp level, with the boost that gp needs
+* during init, and is tied to vqp otherwise. A second PMOS leg on the 1.2 V en also closes
+* it in power-down, when vqg is at vdda, and is held 0.6 V beyond off in operation. The NMOS leg
+* is sg13_hv, which neither leaks at VGS = 0 nor tunnels from init. It is off while gp
+* starts near vdda, so the PMOS leg on init_ab pulls gp down first.
+XMGN   gp   init    vqg  vssa sg13_hv_nmos w=0.3u l=0.5u ng=1 $ minimum diffusion on gp
+XMGP   gp   init_ab vqg  vdda sg13_lv_pmos w=0.3u l=0.5u ng=1 $ same
+XMGE   gp   en      vqg  vdda sg13_lv_pmos w=0.3u l=0.5u ng=1 $ same
 
 *------------------------------------------------------------------------------
 * Reset of x onto vqn
 *------------------------------------------------------------------------------
 
-* L/W 30, the least allowed, because its channel charge kicks x by about 3 mV when init falls
-XMXI   x    init    vqn  vssa sg13_lv_nmos w=0.15u l=4.5u ng=1
-* L/W 33; the gate sits about 0.27 V below vqn in operation
-XMXE   x    en_ab   vqn  vssa sg13_lv_nmos w=0.15u l=5u   ng=1
+* sg13_hv, 0.1 pA off at ff_hot against the nS of x, and 0.15 um2 of thick gate kicks x by
+* about 0.1 mV when init falls
+XMXI   x    init    vqn  vssa sg13_hv_nmos w=0.3u l=0.5u ng=1 $ 0.4 MOhm with x at 0.33 V, ss_cold
+* sg13_hv on the vdda-level en_ab, several MOhm at ss_cold, which holds x at vqn in
+* power-down without the gate tunnelling of an sg13_lv device
+XMXE   x    en_ab   vqn  vssa sg13_hv_nmos w=0.3u l=0.5u ng=1
 
 *------------------------------------------------------------------------------
 * Mid-rail divider and precharge of out
@@ -65,11 +70,14 @@ XMDL   bot  bot     mid  mid  sg13_lv_pmos w=12u  l=0.5u ng=4
 * substrate is its capacitance alone: 56 um2 at 0.07 fF/um2 and 36 um of edge at 0.47 fF/um.
 XCDH   top  vssa    cparasitic c=21f      $ well of XMDH
 XCDL   mid  vssa    cparasitic c=21f      $ well of XMDL
-* stacks of two, off at VGS = 0 in operation
-XMDN1  bot  init    bots vssa sg13_lv_nmos w=2u   l=0.5u ng=1
-XMDN2  bots init    vssa vssa sg13_lv_nmos w=2u   l=0.5u ng=1
-XMPC1  out  init    pcs  vssa sg13_lv_nmos w=0.5u l=0.5u ng=1
-XMPC2  pcs  init    mid  vssa sg13_lv_nmos w=0.5u l=0.5u ng=1
+* sg13_hv on init, 0.1 pA off in operation
+XMDN   bot  init    vssa vssa sg13_hv_nmos w=4u   l=0.5u ng=1 $ about 2 kOhm, 8 mV at 4 uA, ff_hot
+XMPC   out  init    mid  vssa sg13_hv_nmos w=1u   l=0.5u ng=1 $ 0.1 MOhm with mid at 0.3 V, ss_cold
+* Outside init the divider carries no current, so its nodes are held at vdda. Left
+* alone they were set by leakage, and the operating point hung on them.
+XMCT   top  init    vdda vdda sg13_lv_pmos w=0.3u l=0.5u ng=1 $ small gate, held 0.5 V beyond off in init
+XMCM   mid  init    vdda vdda sg13_lv_pmos w=0.3u l=0.5u ng=1 $ same
+XMCB   bot  init    vdda vdda sg13_lv_pmos w=0.3u l=0.5u ng=1 $ same
 
 *------------------------------------------------------------------------------
 * Wire loads

@@ -21,10 +21,9 @@ xmpm2 ym   y    vdda vdda sg13_lv_pmos w=10u l=10u  ng=1 $ matches the output de
 * summing nodes tied while init is high
 * The tie balances the two cascode branches, so the stage drives no current into the
 * reset switch of x whatever the input difference, and the vqn line is not dragged.
-* Gated by the 1.2 V init, it is a stack of two, because in power-down sn rises to 0.11 V
-* while sp is held near vssa through x, and one device leaked 2 nA there at ff_hot.
-xmtia sp   init tie  vssa sg13_lv_nmos w=0.3u l=1u   ng=1 $ stack of two
-xmtib tie  init sn   vssa sg13_lv_nmos w=0.3u l=1u   ng=1 $ stack of two
+* It is sg13_hv on the 1.2 V init, which leaks 0.1 pA where an sg13_lv device leaked
+* 2 nA at ff_hot in power-down.
+xmtie sp   init sn   vssa sg13_hv_nmos w=0.3u l=0.5u ng=1 $ tens of kOhm at 0.1 V
 
 * mirror gates pulled to vdda in power-down
 * Without it the off cascodes leave y low, and the PMOS cascodes of W/L 13 and NMOS cascodes

@@ -1,17 +1,8 @@
 * level_down block testbench: transfer, delay, static current
 *------------------------------------------------------------------------------
-* corner (tt; ss_cold: mos_ss cap_wcs res_wcs 0 C 0.55/1.08 V; ff_hot: mos_ff
-* cap_bcs res_bcs 70 C 0.65/1.32 V)
+* level_down.sp  block bench of the down-level shifter
 *------------------------------------------------------------------------------
-.lib cornerMOSlv.lib mos_tt
-.lib cornerCAP.lib cap_typ
-.lib cornerRES.lib res_typ
-.lib cornerDIO.lib dio_tt
-.temp 27
-.param vdd=0.6 vddd=1.2
-
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include ../../spice/level_down.spice
+.include setup.spice
 .option method=gear reltol=1e-4
 
 *------------------------------------------------------------------------------
@@ -25,8 +16,9 @@ vmeas vdda  vdda_dut 0
 vreq  req 0 pwl(0 0 100u 0 100.01u {vddd} 200u {vddd} 200.01u 0)
 xinv  in_t req vddd 0 sg13g2_inv_1
 xdut  vdda_dut 0 in_t out_t outb_t level_down
-cl1   out_t  0 0.5p
-cl2   outb_t 0 0.5p
+* en_a and en_ab carry the coarse-start caps of bias_mirror
+cl1   out_t  0 2.5p
+cl2   outb_t 0 2.5p
 
 * dc transfer from an ideal input, separate copy
 vin   in_dc 0 0
