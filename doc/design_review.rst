@@ -121,3 +121,84 @@ no input level.
        figure, and the case has its own row (``wake_settle_low_input_us``).
      - ``wake`` at tt: 323 us, ready margin 43 us; at ff_hot 328 us and 38 us. At ss_cold the output
        does not settle (R1), so the case is still open there and listed.
+
+3 Review of the first landing
+-----------------------------
+
+The first landing was measured against the plan at the three corners, and the findings below came from those
+runs. Results are from ``signoff run signoff/buffer.toml`` with ``bd_input`` extracted from its drawn layout and
+the other blocks as schematics, unless another bench is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and result
+   * - R13
+     - At ss_cold the bias lines settled about 140 us after en, longer than init, and x and gp were released
+       0.1 to 0.3 V from their levels, so the output did not settle.
+     - high
+     - Smaller gate load on vbp, a coarse start early in init, an MNO-size replica for the reset of x on
+       only in init, boost copies switched at their drains.
+     - ``wake`` prints each line's start-up margin before the fall of init and the reset errors against the
+       levels after settling. The output settles before ready at every corner (worst 347 us, margin 18.6 us
+       at ss_cold). The start-up margin row is missed by vqn at ss_cold and ff_hot (listed in
+       ``signoff/pending``); the reset error of x reaches 15 mV at ff_hot against the 2 mV aim.
+   * - R14
+     - The pseudo-resistor at VGS = 0 passed femtoamps at ss_cold, so rshunt set the level of gp and the
+       loop benches found no operating point.
+     - high
+     - The pseudo-resistor's gate is held one VSG of a wide PMOS replica below vqp, with a 1 nA sink of its
+       own. rshunt is removed from the configuration.
+     - ``ac`` at every corner without rshunt: gp - vqp 0.3 to 0.5 mV. ``output_stage.sp``: conductance
+       0.45 nS at ss_cold, 0.63 nS at tt, 2.5 nS at ff_hot, corner of Cq 84 to 560 Hz. The default sparse
+       solver still fails at ss_cold, so ``ac`` and ``cmr`` run with KLU; ``noise`` cannot (see
+       ``signoff/pending``).
+   * - R15
+     - A failed level in ``cmr`` printed the previous level's figure.
+     - medium
+     - Each analysis compares the plot name before and after it runs, and a level without its own plot
+       does not count.
+     - ``cmr`` runs all five levels at tt and ff_hot; at ss_cold in the whole run one level found no
+       operating point and the stretch row had no figure there, as it must.
+   * - R16
+     - Power-down current 9.49 nA of the 10 nA limit at ff_hot from sg13_lv stacks and gate tunnelling.
+     - medium
+     - Switches and clamps driven by a 1.2 V signal on low nodes are sg13_hv NMOS.
+     - ``pd`` at ff_hot: 3.06 nA.
+   * - R17
+     - GBW margin thin where the current is low.
+     - medium
+     - Tail current 20 nA and Cc 2.25 pF.
+     - ``ac``: 7.53 kHz at tt, 6.17 kHz at ss_cold, 8.28 kHz at ff_hot. ``ac`` at ss, 70 C, 0.55 V and
+       4 nA (``signoff sim ... --corner ss_cold --at temp=70``, schematic core): 5.21 kHz.
+   * - R18
+     - The GBW floor near 4 kHz at the slow, hot combination left no pair of counts that closes the wake-up.
+     - high
+     - As R17. The counts stay at N_INIT = 4 and N_SETTLE = 5, since the output settles before ready at
+       every corner with them.
+     - ``wake`` at the crossings (``make crossings``, ``doc/crossings.rst``).
+   * - R19
+     - vbp alone could not settle within init at ss_cold.
+     - high
+     - Less gate on vbp and a coarse start.
+     - ``wake``: vbp within 1 % 99 us before the fall of init at ss_cold.
+   * - R20
+     - gp starts each wake-up at vdda, where an sg13_hv NMOS switch is off.
+     - high
+     - A transmission gate with an sg13_lv PMOS leg on init_ab, onto a boosted reset line vqg.
+     - ``wake``: gp reset error within 2.2 mV of its settled level at every corner.
+   * - R21
+     - x is lifted from vssa by a few tens of nanoamps.
+     - high
+     - An MNO-size replica for the reset of x, on only in init.
+     - ``wake``: x reset error within 5 mV at tt and ss_cold, 15 mV at ff_hot (low input case).
+   * - R22
+     - The boost ends on two edges.
+     - medium
+     - Both ends of every boost copy switched by the 1.2 V init.
+     - ``wake`` prints each line's start-up margin; the remaining step of vqn is listed (R13).

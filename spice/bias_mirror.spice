@@ -7,23 +7,25 @@
 *------------------------------------------------------------------------------
 * Start-up budget at ss_cold, lines in init
 *------------------------------------------------------------------------------
-* Each line is kicked past its level when en rises, through a cap_cmim from en_a
-* or en_ab, so that its own diode pulls it back. What is left is C dV / I, with
-* dV the distance from the kick to 1 % of the level. init lasts 122 us.
+* When en rises, a cap_cmim from en_a or en_ab kicks each line past its level,
+* onto the side where its own diode pulls hardest. The rest is C dV / I, which
+* near the level becomes tau ln(dV / 1 %) with tau = C nUT / I and nUT = 29 mV.
+* C includes the kick cap and, for vqn and vqg, x and gp behind their switches.
+* A line waits for the one that feeds it. init lasts 122 us.
 *
-*   line   C (pF)   kick to   level    dV (mV)   I (nA)   C dV / I   wake (us)
-*   vbp     1.4     0.19      0.196       6       4.0       2 + 3 tau   22
-*   vbn     0.45    0.24      0.242      ---      2.4       4 tau       35
-*   vbnc    0.45    0.21      0.200      10       2.4       ---         12
-*   vbpc    0.55    0.20      0.161      40      12         2           46
-*   vbg     2.6     0.39      0.208     180      16        30           38
-*   vqp     2.2     0.20      0.206      40      17         5           38
-*   vqn     5.4     0.29      0.333      40      87         3           13
-*   vqr     0.15    0.23      0.046     180       0.8      34           81
+*   line   C (pF)  I (nA)  tau (us)  kick lands        waits for  budget (us)  wake (us)
+*   vbp    1.57     4.0    11        13 mV below       -            21          24
+*   vbn    0.65     2.4     8        20 mV above       vbp          37          36
+*   vbnc   0.41     2.4     5        25 mV above       vbp          33          29
+*   vbpc   0.48     2.4     6        36 mV above (*)   vbn          50          49
+*   vbg    3.18    16       6        0.17 V above      vbp, csr     36          43
+*   vqp    0.50     2.4     6        40 mV below       vbn          55          43
+*   vqn    3.87    87       1.3      at its level      vqp          45          22
+*   vqr    0.10     0.8     -        0.15 V above (*)  vqp          61          73
 *
-* tau is C nUT / I (nUT = 29 mV) for a line that lands on the side its diode
-* corrects fast: vbp 10 us, vbn 5 us. vqp and vqn carry gp and x through their
-* reset switches, with Cq and Cc while out is held.
+* (*) lands on the slow side and slews at C dV / I: 7 us for vbpc, 18 us for vqr.
+* wake is the time from en to 1 % of the settled level in the wake bench, vbn
+* from the block bench.
 
 *------------------------------------------------------------------------------
 * Reference input
@@ -32,7 +34,7 @@
 * In power-down the switch opens and the clamp lifts vbp, so the input unit
 * itself blocks the iref path.
 xmref  iref vbp  vdda vdda sg13_lv_pmos w=2u    l=10u               $ vbp current unit
-xsd    iref en   vbp  vssa sg13_hv_nmos w=1u    l=0.5u              $ 0.3 MOhm with vbp at 0.44 V, ff_hot
+xsd    iref en   vbp  vssa sg13_hv_nmos w=1u    l=0.5u              $ 60 kOhm with vbp at 0.44 V, ff_hot
 
 *------------------------------------------------------------------------------
 * Branch sources from vbp
@@ -136,7 +138,9 @@ xwbg   dbg  init vbg  vssa sg13_hv_nmos w=0.3u  l=0.5u              $ chain drai
 
 * vqg: the reset level of gp, six vqp replicas and their sinks, which take gp
 * and its Cq kicks while vqp itself stays unloaded. Outside init vqg is tied to
-* vqp, so the legs of the gp switch see no voltage.
+* vqp, so the legs of the gp switch see no voltage. Each replica gets 2.83 vbn
+* units, because at ss_cold the sink under vqr runs in triode and passes about
+* 0.8 nA; tt and ff_hot then see vqg about 1.5 mV above vqp.
 xgqa   gq1  vqg  vdda vdda sg13_lv_pmos w=3u    l=0.5u ng=6         $ six replicas, 3 in series
 xgqb   gq2  vqg  gq1  vdda sg13_lv_pmos w=3u    l=0.5u ng=6         $ stack
 xgqc   dgq  vqg  gq2  vdda sg13_lv_pmos w=3u    l=0.5u ng=6         $ stack
@@ -152,8 +156,8 @@ xgt    vqg  init vqp  vdda sg13_lv_pmos w=0.3u  l=0.5u              $ tie, held 
 xbsqa  bs1  vqp  vdda vdda sg13_lv_pmos w=18u   l=0.5u ng=36        $ three MPO currents, 3 in series
 xbsqb  bs2  vqp  bs1  vdda sg13_lv_pmos w=18u   l=0.5u ng=36        $ stack
 xbsqc  dbsq vqp  bs2  vdda sg13_lv_pmos w=18u   l=0.5u ng=36        $ stack
-xwsq   dbsq init vqn  vssa sg13_hv_nmos w=1u    l=0.5u              $ a wider switch cut the stack's VSD
-xbrq   dbrq vqn  vssa vssa sg13_lv_nmos w=0.615u l=10u ng=3         $ three MNO-size diodes, 2.5 % wide
+xwsq   dbsq init vqn  vssa sg13_hv_nmos w=1u    l=0.5u              $ its drop leaves the stack saturated
+xbrq   dbrq vqn  vssa vssa sg13_lv_nmos w=0.6u  l=10u ng=3          $ three MNO-size diodes
 xwrq   dbrq init vqn  vssa sg13_hv_nmos w=1u    l=0.5u              $ 10 mV at 100 nA, ss_cold
 
 *------------------------------------------------------------------------------

@@ -12,12 +12,12 @@ xmp1  outb in   vdda vdda sg13_lv_pmos w=0.5u l=0.5u   $ strong at VSG = vdda, s
 xmn1  outb in   vssa vssa sg13_hv_nmos w=0.3u l=1u     $ edge of 30 ns at ss_cold
 
 * output inverter on vdda
-* The pull-down is sg13_hv as well, because in power-down its gate sits at vdda
-* and the 4.8 um2 of an sg13_lv stack tunnelled 0.7 nA at ff_hot. At VGS = vdda
-* it is near 1 MOhm at ss_cold, which holds out low and drains the coarse-start
-* caps of bias_mirror within a few us when en falls.
+* In power-down the pull-down's gate sits at vdda, where the 4.8 um2 of a
+* four-stack tunnelled 0.7 nA at ff_hot, so it is one short device. An sg13_hv
+* device passed only 3 nA at ss_cold from that gate, too little for the 2.5 pF
+* of coarse-start caps on en_a.
 xmp2  out  outb vdda vdda sg13_lv_pmos w=0.5u l=0.5u   $ edge near 1 us into 2.5 pF, ss_cold
-xmn2  out  outb vssa vssa sg13_hv_nmos w=1u   l=0.5u
+xmn2  out  outb vssa vssa sg13_lv_nmos w=0.3u l=4u     $ 1.2 um2; leaks 1.5 nA at ff_hot while en is high
 
 * wiring
 xcw_outb outb vssa cparasitic c=3f

@@ -154,7 +154,8 @@ Cload  outc 0  {cload}
 * Device under test
 *------------------------------------------------------------------------------
 
-Xdut   vdda 0 x out vqp vqn vqr en en_ab init init_ab classab_out
+* The reset level of gp is vqp itself here, without the boosted vqg line of bias_mirror.
+Xdut   vdda 0 x out vqp vqn vqr en en_ab init init_ab vqp classab_out
 
 *------------------------------------------------------------------------------
 * Analyses
