@@ -25,56 +25,52 @@ Results are from ``signoff run signoff/buffer.toml`` on the schematic unless ano
      - Gate leakage of MPO into a weak pseudo-resistor moves gp by 34 mV at tt and over 0.1 V at ss_cold,
        and a clamp on gp leaks as much as the pseudo-resistor conducts.
      - high
-     - No clamp on gp. Its only switch is a transmission gate to vqp, closed in init and in power-down,
-       and the pseudo-resistor's gate and well sit on vqp.
-     - ``ac`` prints gp - vqp: 2.9 mV at tt, 0.3 mV at ff_hot. At ss_cold the operating point is not found,
-       because the pseudo-resistor passes femtoamps there. Open at ss_cold.
+     - No clamp on gp. Its only switch is a transmission gate, closed in init and in power-down. The
+       pseudo-resistor's gate is biased from a replica (R14).
+     - ``ac`` prints gp - vqp: 0.52 mV at tt, 0.28 mV at ss_cold, 0.41 mV at ff_hot.
    * - R2
      - The sg13_lv NMOS leaks nanoamps at VGS = 0 when hot, so clamps and switches steal their branches.
      - high
      - Off NMOS are stacks (four 0.3u/4u in bias_mirror, five in series for the recycling mirrors,
        two in the precharge path), because L/W of 40 alone still leaked 1.5 nA at ff_hot.
-     - ``pd`` at ff_hot: 9.49 nA against the 10 nA limit (bias 3.9, level shifters 2.7, summing load
-       1.9, output 0.9 nA). Met with little margin; the design target of 3 nA is not reached.
+     - ``pd`` at ff_hot: 3.43 nA against the 10 nA limit, after the switches of R16.
    * - R3
      - With only the bias gates clamped, the output stage keeps about 36 nA for hundreds of microseconds in
        power-down.
      - high
      - The resets of gp and x close in power-down onto vqp at vdda and vqn at vssa.
-     - ``pd`` after a period enabled: output stage 0.94 nA at ff_hot, and 0.02 nA at tt from
-       ``signoff sim signoff/buffer.toml pd --corner tt``.
+     - ``pd`` after a period enabled: output stage 0.43 nA at ff_hot.
    * - R4
      - One kind of reset switch for all nodes: an NMOS on x leaks 3.4 nS at ff_hot, a PMOS cannot pull gp
        down at ss_cold.
      - medium
-     - A transmission gate for gp. For x an NMOS of L/W 30 gated by the 1.2 V init, and a second one gated
+     - A transmission gate for gp. For x an sg13_hv NMOS gated by the 1.2 V init, and a second one gated
        by en_ab for power-down.
-     - ``ac`` at ff_hot: 69.2 dB. ``wake`` at ss_cold gives no figure (see S1 and R1).
+     - ``ac`` at ff_hot: 72.8 dB. ``wake`` at ss_cold: settled at 346 us.
    * - R5
      - Resets and bias lines charged by a few nanoamps are not settled when init falls.
      - high
      - Four parallel copies of each derived branch and replica during init. The summing nodes are tied
        during init so that the first stage drives no current into the reset of x.
-     - ``wake`` prints the reset errors at the fall of init: x - vqn 7.4 mV and gp - vqp 10.7 mV at tt,
-       taken at the middle of the init edge. About 30 mV of glitch on vqn when the boost ends is open.
+     - Superseded by R13 and R19 to R22.
    * - R6
      - x is VGS of MNO and leaves the cascode window at ff_hot.
      - high
      - MNO in moderate inversion at 36 nA (W/L 1/50). Margins printed.
-     - ``ac`` prints the margins of x: 61 and 125 mV at tt, -20 and 197 mV at ff_hot. The low margin is
-       missed at ff_hot.
+     - ``ac`` prints the margins of x: 69 and 118 mV at tt, 144 and 30 mV at ss_cold, -13 and 190 mV at
+       ff_hot. The low margin is missed at ff_hot, where the gain is still 72.8 dB.
    * - R7
      - Input gates at vssa leave the input stage without headroom at ff_hot with a 0.1 V common mode.
      - high
      - Input gates on vbg from a PMOS replica of the input unit over an NMOS copy of the recycling diode.
        Recycling diodes near 7 UT.
-     - ``first_stage.sp``: cs 40 mV above vdda/2 at tt, -116 mV at ff_hot. ``cmr``: 63.1 dB at tt,
-       38.9 dB at ff_hot.
+     - ``cmr``: 61.1 dB at tt and 43.4 dB at ff_hot at the 0.1 V level, against the 44 dB stretch
+       row; no figure at ss_cold (R15).
    * - R8
      - The synchroniser and the state register take three cycles, not two.
      - medium
      - Three cycles counted. N_INIT = 4 and N_SETTLE = 5, so ready follows a request by 12 cycles.
-     - ``wake``: ready at 366 us at tt and ff_hot.
+     - ``wake``: ready at 365.8 us at every corner.
    * - R9
      - The sequencer cannot see vdda.
      - medium
@@ -84,18 +80,20 @@ Results are from ``signoff run signoff/buffer.toml`` on the schematic unless ano
      - A recycling mirror gain near 5 multiplies the diode's noise by 25.
      - low
      - Mirror gain 5/2, with MP1 and MP3 into the diode, and matched devices near 100 um2.
-     - ``noise``: 3.25 uV/rtHz at tt, 3.56 at ff_hot, against the stretch limit of 3.
+     - ``noise``: 2.89 uV/rtHz at tt, 2.85 at ss_cold, 3.12 at ff_hot, against the stretch limit of 3.
    * - R11
      - The long runs cost minutes for each corner.
      - medium
      - The clock stops once ready has risen in ``track``, ``follow`` and the other benches with the
        sequencer. No planted fault aims at ``follow``.
-     - Whole ``signoff run``: about 4.5 minutes for the whole of CI on 8 cores, 0.9 minutes of it for the planted faults.
+     - Whole CI on 8 cores: 5.3 minutes, with both configurations, the mismatch rows and the three
+       planted faults.
    * - R12
      - The current table did not add up.
      - low
      - Table corrected.
-     - ``power``: 52.5 nW at tt, with the reference current.
+     - ``power``: 63.5 nW at tt, with the reference current, after the first stage was raised to 20 nA
+       (R17).
 
 2 Second review
 ---------------
@@ -119,8 +117,8 @@ no input level.
      - high
      - ``wake`` runs three followers at 0.1 V, mid-rail and vdd - 0.1 V and prints the worst of each
        figure, and the case has its own row (``wake_settle_low_input_us``).
-     - ``wake`` at tt: 323 us, ready margin 43 us; at ff_hot 328 us and 38 us. At ss_cold the output
-       does not settle (R1), so the case is still open there and listed.
+     - ``wake`` with the 0.1 V input: 329 us at tt, 346 us at ss_cold (ready 19.5 us later), 300 us at
+       ff_hot.
 
 3 Review of the first landing
 -----------------------------
@@ -145,9 +143,11 @@ the other blocks as schematics, unless another bench is named.
      - Smaller gate load on vbp, a coarse start early in init, an MNO-size replica for the reset of x on
        only in init, boost copies switched at their drains.
      - ``wake`` prints each line's start-up margin before the fall of init and the reset errors against the
-       levels after settling. The output settles before ready at every corner (worst 347 us, margin 18.6 us
-       at ss_cold). The start-up margin row is missed by vqn at ss_cold and ff_hot (listed in
-       ``signoff/pending``); the reset error of x reaches 15 mV at ff_hot against the 2 mV aim.
+       levels after settling. The output settles before ready at every corner (worst 346 us, margin 19.5 us
+       at ss_cold). Every line is within 1 % at least 48.9 us before init falls at ss_cold and 62.1 us at
+       tt. At ff_hot vqn enters its band only as init falls (listed in ``signoff/pending``). The reset error
+       of x reaches 15 mV at ff_hot for the 0.1 V input against the 2 mV aim, because the output
+       conductance of MPO moves the settled level of x with out.
    * - R14
      - The pseudo-resistor at VGS = 0 passed femtoamps at ss_cold, so rshunt set the level of gp and the
        loop benches found no operating point.
@@ -156,20 +156,22 @@ the other blocks as schematics, unless another bench is named.
        own. rshunt is removed from the configuration.
      - ``ac`` at every corner without rshunt: gp - vqp 0.3 to 0.5 mV. ``output_stage.sp``: conductance
        0.45 nS at ss_cold, 0.63 nS at tt, 2.5 nS at ff_hot, corner of Cq 84 to 560 Hz. The default sparse
-       solver still fails at ss_cold, so ``ac`` and ``cmr`` run with KLU; ``noise`` cannot (see
-       ``signoff/pending``).
+       solver still fails at ss_cold, so ``ac`` and ``cmr`` run with KLU; ``noise`` keeps the default
+       solver (KLU does not run ``.noise``) and converges at ss_cold on this tree (2.85 uV/rtHz).
    * - R15
      - A failed level in ``cmr`` printed the previous level's figure.
      - medium
      - Each analysis compares the plot name before and after it runs, and a level without its own plot
        does not count.
-     - ``cmr`` runs all five levels at tt and ff_hot; at ss_cold in the whole run one level found no
-       operating point and the stretch row had no figure there, as it must.
+     - ``cmr`` runs all five levels at tt and ff_hot. At ss_cold the level at 0.19 V finds no operating
+       point, so the bench prints no figure for it and the stretch row has none there, as it must. Open
+       (``signoff/pending``).
    * - R16
      - Power-down current 9.49 nA of the 10 nA limit at ff_hot from sg13_lv stacks and gate tunnelling.
      - medium
      - Switches and clamps driven by a 1.2 V signal on low nodes are sg13_hv NMOS.
-     - ``pd`` at ff_hot: 3.06 nA.
+     - ``pd`` at ff_hot: 3.43 nA against the 2 nA aim (bias 1.34, summing load 0.98, output 0.43,
+       shifters 0.60, input 0.08 nA).
    * - R17
      - GBW margin thin where the current is low.
      - medium
@@ -181,7 +183,8 @@ the other blocks as schematics, unless another bench is named.
      - high
      - As R17. The counts stay at N_INIT = 4 and N_SETTLE = 5, since the output settles before ready at
        every corner with them.
-     - ``wake`` at the crossings (``make crossings``, ``doc/crossings.rst``).
+     - ``wake`` at the crossings (``make crossings``, ``doc/crossings.rst``): at ss, 70 C, 0.55 V and
+       4 nA the output settles at 334 us and ready follows 32 us later.
    * - R19
      - vbp alone could not settle within init at ss_cold.
      - high

@@ -101,10 +101,52 @@ Each note gives what was seen, its cause and the fix. The runs named are the blo
    The block bench of the bias stopped at ss_cold with "timestep too small" on floating replica-well
    diodes. Those wells are not bulk-driven inputs, and their diodes were removed.
 
-3.6 Glitch of vqn when the boost ends (open)
-   In the ``wake`` bench at tt, vqn falls by about 30 mV when init falls and the boost copies switch
-   off, and it recovers within about 70 us. It lengthens the settling after init and has not been
-   traced to its switch yet.
+3.6 Glitch of vqn when the boost ends
+   In the ``wake`` bench at tt, vqn fell by about 30 mV when init fell, because the boost sources were
+   cut on init and their sinks about 1 us later on init_a. Every boost copy now keeps its gate on its
+   line and is switched at both ends on init, and x is reset from its own MNO-size replicas, so vqn is
+   no longer boosted. vqn still sits about 3.5 mV above its settled level during init at ff_hot (see
+   ``signoff/pending``).
+
+3.7 Slow lines at ss_cold
+   The lines took about 140 us to settle after en at ss_cold, against 122 us of init. When en rises, a
+   cap_cmim driven from en_a or en_ab now kicks each line past its level, onto the side where its own
+   diode pulls hardest, and the replicas then trim. Each line's C dV / I budget stands in
+   ``spice/bias_mirror.spice``; ``wake`` gives every line within 1 % at least 48.9 us before init falls at
+   ss_cold.
+
+3.8 Switch into csr too weak
+   An sg13_hv switch into csr, which sits at 0.49 V at ss_cold, barely conducted because of its body
+   effect. That switch is an sg13_lv PMOS on init_ab.
+
+3.9 Pair copies in a well of their own
+   The boost copies of the vbg pair in a well at vdda tunnelled 7.5 nA into vbg at ff_hot, which sat
+   35 mV off during init. The copies now share csr, and a boost source into csr stops the fall of vbg
+   from pulling csr down through the pair's gate.
+
+3.10 Drain switch too narrow
+   A 0.3 um sg13_hv drain switch cut the VSD of the stacked copies, so vqn ran 30 mV low at ss_cold. The
+   drain switches are 1 um wide.
+
+3.11 Gate leakage of the boost sinks
+   126 um2 of boost sinks on vbn moved vbn by 0.6 mV between init and operation at ff_hot, through
+   drain-dependent gate leakage. The sink boost is smaller.
+
+3.12 Nodes set only by leakage
+   The mid-rail divider and the middle nodes of the NMOS clamp stacks were held only by leakage in
+   operation. Three PMOS clamps on init hold the divider at vdda outside init, and the clamps are single
+   sg13_hv devices.
+
+3.13 Power-down leakage at ff_hot
+   The vbpc sink leaked 1 nA (it now has an sg13_hv foot), the sg13_lv clamp gates on en_ab tunnelled
+   1.2 nA (the clamps are sg13_hv), and the output stack of each level shifter tunnelled 0.7 nA (it is
+   one short device). ``pd`` gives 3.4 nA at ff_hot against 9.49 nA before. An sg13_hv output pull-down
+   was tried and passed only 3 nA at ss_cold, too little for the 2.5 pF of kick capacitors on en_a, so it
+   is an sg13_lv device of W/L 0.3/4.
+
+3.14 Parameterised finger counts
+   PMOS devices with an odd ng set through a parameter returned nan in the power-down operating point at
+   ss_cold. Literal sizes are used.
 
 4 Benches and simulation
 ------------------------
@@ -121,8 +163,9 @@ Each note gives what was seen, its cause and the fix. The runs named are the blo
 4.3 No operating point
    The operating point failed at tt in some mismatch samples of the ``offset`` bench, and with
    rshunt = 1e15 in the ``ac`` bench. The nodes of the quasi-floating gate and the pseudo-resistor see
-   conductances of 10 to 100 pS. All runs now use rshunt = 1e13 (10 fS a node), and the ``offset``
-   bench starts from zero with uic and an init pulse, as a wake-up does.
+   conductances of 10 to 100 pS. The runs then used rshunt = 1e13 (100 fS a node), which set the level
+   of gp at ss_cold and has since been removed (4.5). The ``offset`` bench starts from power-down with an
+   init pulse, as a wake-up does.
 
 4.4 Sign-off reads no ddnwpsub in a listed cell
    The sign-off refused the kit's ddnwpsub inside bd_input and classab_out. The well diodes of the six
@@ -137,14 +180,24 @@ Each note gives what was seen, its cause and the fix. The runs named are the blo
    and csrb in bias_mirror). In operation they are set only by the leakage of off devices, and the PSP
    devices add no gmin, so Newton's method could not converge. With 100 GOhm test resistors on those five
    nodes in a scratch copy, the operating point was found at ss_cold. The boost copies were then rebuilt
-   so that every node has a conducting path in every state (section 3).
+   so that every node has a conducting path in every state (section 3). The default sparse solver still
+   failed at ss_cold afterwards, and a search over shunts on single nodes found no one node that mends it.
+   ngspice's KLU solver finds the operating point there and gives the same figures to five digits at tt
+   and ff_hot, so ``ac`` and ``cmr`` set ``.option klu``. KLU does not run ``.noise``, so the ``noise``
+   bench keeps the default solver, which converges at ss_cold on the final tree but failed on earlier ones.
+   Small changes of a device can still flip convergence (one level of ``cmr`` at ss_cold finds none even
+   with KLU), so every change is checked with ``ac`` at ss_cold.
 
-4.6 A failed level read the previous plot
+4.6 Wake measurement read the lines mid-edge
+   The lines were read at the 50 % point of the fall of init, but the switches act earlier. They are
+   read at the 90 % point of the falling edge.
+
+4.7 A failed level read the previous plot
    The ``cmr`` bench printed 63.08 dB twice at tt, because the operating point of the second level failed
    and ``meas`` read the first level's plot. Each analysis in ``ac``, ``noise`` and ``cmr`` now compares
    the current plot's name before and after it runs (``strcmp``), and a level that made no plot does not
    count. All five levels now converge at every corner.
 
-4.7 Wrong kit in the shell
+4.8 Wrong kit in the shell
    The shell's PDK pointed at another kit, so the IHP models did not load in plain ngspice runs.
    Block benches are run with PDK=ihp-sg13g2, which the Makefile sets.
