@@ -9,7 +9,8 @@ PYTHON    ?= python3
 JOBS      ?= $(shell nproc)
 TYPICAL   := build/signoff/typical
 
-.PHONY: all rtl typical test pytest signoff blocks crossings clean layout layout-png kit-rules
+.PHONY: all rtl typical test pytest signoff blocks crossings clean layout layout-png kit-rules \
+        datasheet records
 
 all: rtl
 
@@ -81,6 +82,25 @@ crossings: rtl layout
 	-signoff sim $(CONFIG) ac wake --samples 0 --corner ff_hot --at vdd=0.55 --out build/crossings/ff_hot_low
 	-signoff sim $(CONFIG) ac wake --samples 0 --corner ss_cold --at temp=70 --out build/crossings/ss_hot
 	-signoff sim $(CONFIG) ac wake --samples 0 --corner ff_hot --at temp=0 --out build/crossings/ff_cold
+
+# ---- Long records of the model, outside CI ----
+
+MODEL_RUN := build/model/tt
+
+records: rtl layout
+	signoff sim $(CONFIG) model --corner tt --samples 0 --out $(MODEL_RUN)
+	$(PYTHON) scripts/make_ecg_case.py
+	$(PYTHON) scripts/records.py --run $(MODEL_RUN)/spec/model/tt
+
+# ---- Datasheet curves and table, from the last sign-off run ----
+
+RUN ?= build/signoff/buffer
+
+datasheet:
+	$(PYTHON) scripts/plot_datasheet.py $(RUN) doc/plots
+	$(PYTHON) scripts/datasheet_table.py $(RUN)/spec/values.csv "signoff run signoff/buffer.toml" \
+	    > build/datasheet_table.rst
+	mv build/datasheet_table.rst doc/datasheet_table.rst
 
 clean:
 	rm -rf build

@@ -56,6 +56,7 @@ end
 let loop = -v(out) / v(inn)
 let loop_db = db(loop)
 let loop_phase = 180 / pi * cph(loop)
+wrdata loop.dat loop_db loop_phase
 meas ac gain_db find loop_db at=0.01
 meas ac f_unity when loop_db=0 fall=1
 meas ac phase_unity find loop_phase when loop_db=0 fall=1

@@ -31,7 +31,8 @@ Vbias  vddb  0  {vdd}
 Vls    vddl  0  {vdd}
 Vddd   vddd  0  {vdig}
 Vut    put   0  {ut}
-Vcc    pcc   0  {40.8u*40.8u*cap_carea}
+* Miller capacitor of classab_out, area and edge as the kit models cmim_core
+Vcc    pcc   0  {38.7u*38.7u*cap_carea + 4*38.7u*40e-18}
 
 *------------------------------------------------------------------------------
 * Control signals
