@@ -10,7 +10,7 @@ JOBS      ?= $(shell nproc)
 TYPICAL   := build/signoff/typical
 
 .PHONY: all rtl typical test pytest signoff blocks crossings clean layout layout-png kit-rules \
-        datasheet records
+        datasheet records flow-png
 
 all: rtl
 
@@ -51,6 +51,14 @@ layout:
 
 layout-png: layout
 	$(KLAYOUT_PYTHON) layout/plot_layout.py $(GDS) doc/plots/bd_input_layout.png
+
+# the sequencer through the stock flow, outside sign-off, and its routed view
+ROUTED := build/flow/results/ihp-sg13g2/wake_seq/base/6_final.gds
+
+flow-png:
+	sh flow/run_flow.sh
+	$(KLAYOUT_PYTHON) layout/plot_layout.py $(ROUTED) doc/plots/wake_seq_routed.png --size 900 900 \
+	    --source "the stock flow's 6_final.gds"
 
 kit-rules: layout
 	$(KLAYOUT_PYTHON) scripts/kit_rules.py $(GDS)
@@ -94,11 +102,12 @@ records: rtl layout
 
 # ---- Datasheet curves and table, from the last sign-off run ----
 
-RUN ?= build/signoff/buffer
+RUN      ?= build/signoff/buffer
+RUN_NAME ?= signoff run signoff/buffer.toml
 
 datasheet:
-	$(PYTHON) scripts/plot_datasheet.py $(RUN) doc/plots
-	$(PYTHON) scripts/datasheet_table.py $(RUN)/spec/values.csv "signoff run signoff/buffer.toml" \
+	$(PYTHON) scripts/plot_datasheet.py $(RUN) doc/plots "$(RUN_NAME)"
+	$(PYTHON) scripts/datasheet_table.py $(RUN) "$(RUN_NAME)" \
 	    > build/datasheet_table.rst
 	mv build/datasheet_table.rst doc/datasheet_table.rst
 

@@ -50,7 +50,8 @@ foreach step 0 1 2 3 4
 end
 echo "levels_run = $levels_run"
 if $levels_run < 5
-  set gain_min = -1000
+  echo "only $levels_run of 5 levels ran, so the row has no figure"
+  quit 1
 end
 echo "gain_min_db = $gain_min"
 .endc

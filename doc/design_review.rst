@@ -75,7 +75,7 @@ Results are from ``signoff run signoff/buffer.toml`` on the schematic unless ano
      - The sequencer cannot see vdda.
      - medium
      - No fix in the IP. The chip raises en_req only with vdda in range.
-     - None. The rule is stated in the README's integration rules.
+     - None in CI. The rule is stated in the datasheet's integration rules (section 7).
    * - R10
      - A recycling mirror gain near 5 multiplies the diode's noise by 25.
      - low

@@ -201,3 +201,32 @@ Each note gives what was seen, its cause and the fix. The runs named are the blo
 4.8 Wrong kit in the shell
    The shell's PDK pointed at another kit, so the IHP models did not load in plain ngspice runs.
    Block benches are run with PDK=ihp-sg13g2, which the Makefile sets.
+
+5 Model and logic
+-----------------
+
+5.1 Model gain 4 dB low at ff_hot
+   The first fit took the bias lines of its block benches from stand-in replicas. At ff_hot x then sat
+   26 mV away from its level in the loop, the fitted Rout was off, and the model's DC gain was 4 dB below
+   the transistors'. The block decks of the ``model`` bench now take every bias level from a run of
+   bias_mirror with both level shifters, as the loop sees them.
+
+5.2 Model GBW 2.3 % high
+   Without the input capacitance, the model's unity-gain frequency was about 2.3 % above the transistors'
+   at tt. The n-wells and their diodes to the substrate load the 100 kOhm source with about 1.3 pF. The
+   model has a parameter ``cin``, which the fit measures on the first stage, and the error fell below 1 %.
+
+5.3 Gm expression 13 % high at ff_hot
+   The mirror gain K of the Gm expression was taken as a ratio of DC currents, as in ``first_stage.sp``.
+   At ff_hot leakage adds to that ratio (2.47 against 2.24 for the signal), and the expression ran 13.4 %
+   above the Gm from ``.ac`` and ``.noise``. The ``model`` bench measures K from a 1 mV step and prints
+   both. The expression still reads 4.3 % high at ff_hot, because the recycling sinks sit near 4 UT there
+   and take part of the signal current, against a tolerance of 5 %.
+
+5.4 Stock power grid on a narrow core
+   At 35 % utilisation the flow's power grid stopped with PDN-0185, because the core was too narrow for
+   the TopMetal1 straps. The sequencer is placed at 15 %.
+
+5.5 A constraint that named no port passed
+   In a copy with a misspelt port in the SDC, OpenSTA only warned (STA-0366) and the slacks were still
+   printed. ``flow/run_flow.sh`` now fails on any warning or error in a timing session.
