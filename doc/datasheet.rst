@@ -9,13 +9,14 @@ Bulk-driven rail-to-rail buffer, IHP SG13G2
 -------------
 
 The buffer is a hard-macro unity-gain amplifier for the ECG path of a wearable chip. It runs from a 0.55 to
-0.65 V analog rail, draws about 64 nW at 0.6 V and 27 C, drives 5 pF rail to rail, and wakes from power-down
-under a small sequencer in the 1.2 V domain, so that the front end can be duty-cycled between heartbeats.
+0.65 V analog rail, draws 63.5 nW at 0.6 V and 27 C (section 4), drives 5 pF rail to rail, and wakes from
+power-down under a small sequencer in the 1.2 V domain, so that the front end can be duty-cycled between
+heartbeats.
 
 The input stage drives three pairs of sg13_lv PMOS at their n-wells, split 1:2:2, and recycles the scaled
 currents of the outer pairs through cross-connected NMOS mirrors into a folded summing load. Its
-transconductance is (3K + 2) gmb1, with gmb1 the bulk transconductance of a unit device and K = 2.5 the gain of
-each recycling mirror, so the weak bulk transconductance is raised about ninefold without added current. A
+transconductance is (3K + 2) gmb1, with gmb1 the bulk transconductance of a unit device and K = 2.5 the gain
+of each recycling mirror, so the weak bulk transconductance is raised about ninefold without added current. A
 class-AB output with a quasi-floating PMOS gate and a 2.25 pF Miller capacitor follows. Every block is a
 hand-written SPICE subcircuit on the kit's devices, and the input stage is drawn.
 
@@ -161,11 +162,12 @@ process, 0.6 V, 27 C, 5 nA), ss_cold (slow process, 0.55 V, 0 C, 4 nA, passives 
 ----------------------------
 
 The table below gives every row of the specification and the project's own rows with the figures of one
-``signoff run signoff/buffer.toml``, the CI run of commit 992e9d7. Least and greatest are over the three corners, or over 30
-mismatch samples where the row says so, and the typical figure is the one at tt. The transistor rows simulate
-``bd_input`` extracted from its layout (capacitance only) and the other four blocks as schematics with estimated
-wire loads. The sequencer's rows come from Icarus and from the routed layout of the stock flow. Rows marked
-stretch gate nothing, and a row marked missed stands in ``signoff/pending`` with its reason.
+``signoff run signoff/buffer.toml``, the CI run of commit 992e9d7. Least and greatest are over the three
+corners, or over 30 mismatch samples where the row says so, and the typical figure is the one at tt. The
+transistor rows simulate ``bd_input`` extracted from its layout (capacitance only) and the other four blocks
+as schematics with estimated wire loads. The sequencer's rows come from Icarus and from the routed layout of
+the stock flow. Rows marked stretch gate nothing, and a row marked missed stands in ``signoff/pending`` with
+its reason.
 
 .. include:: datasheet_table.rst
 
@@ -182,11 +184,11 @@ The offset of 30 mismatch samples at tt is plotted below, from the ``offset`` be
 
 A wake-up is started by raising ``en_req``. The sequencer synchronises it, raises ``en`` and ``init``
 together, drops ``init`` after N_INIT = 4 clock cycles and raises ``ready`` after N_SETTLE = 5 more. While
-``init`` is high, ``out`` is held at mid-rail, the PMOS output gate ``gp`` is reset to a boosted copy of ``vqp``,
-the high-impedance node ``x`` is reset to ``vqn``, and each bias line is kicked past its level by a capacitor on
-the level-shifted ``en`` and then trimmed by its replica. When ``init`` falls the loop settles from mid-rail to
-the input. The timing is given in the table below in rising clock edges after the request, and as the time from
-``en_req`` for a request that arrives just after a clock edge.
+``init`` is high, ``out`` is held at mid-rail, the PMOS output gate ``gp`` is reset to a boosted copy of
+``vqp``, the high-impedance node ``x`` is reset to ``vqn``, and each bias line is kicked past its level by a
+capacitor on the level-shifted ``en`` and then trimmed by its replica. When ``init`` falls the loop settles
+from mid-rail to the input. The timing is given in the table below in rising clock edges after the request,
+and as the time from ``en_req`` for a request that arrives just after a clock edge.
 
 .. list-table::
    :header-rows: 1
@@ -205,25 +207,26 @@ the input. The timing is given in the table below in rising clock edges after th
      - 12th
      - 365.8 us (``wake`` bench)
 
-A request that arrives just before a clock edge gains up to one cycle (30.5 us). The output settles within 1 %
-of its final value before ``ready`` at every corner. The slowest case is an input at 0.1 V, because the output
-starts from mid-rail, and the settling figures are in section 4. The wake-up at the three input levels at tt is
-plotted below, from the ``wake`` bench of the same run.
+The first two times are the edge counts at 30.52 us a cycle, and the third is measured at tt. A request that
+arrives just before a clock edge gains up to one cycle. The output settles within 1 % of its final value
+before ``ready`` at every corner. The slowest case is an input at 0.1 V, because the output starts from
+mid-rail, and the settling figures are in section 4. The wake-up at the three input levels at tt is plotted
+below, from the ``wake`` bench of the same run.
 
 .. image:: plots/wake.png
 
 Every bias line is within 1 % of its settled level at least 48.9 us before ``init`` falls at tt and ss_cold.
-At ff_hot ``vqn`` sits about 1.6 % above its settled level while ``init`` holds ``x``, so it enters its band only as
-``init`` falls. This row of the project's own is missed there and stands in ``signoff/pending``, and the output
-still settles before ``ready``.
+At ff_hot ``vqn`` sits about 1.6 % above its settled level while ``init`` holds ``x``, so it enters its band
+only as ``init`` falls. This row of the project's own is missed there and stands in ``signoff/pending``, and
+the output still settles before ``ready``.
 
 6 Power-down
 ------------
 
-With ``en`` low the reference branch is opened, every bias line is clamped to the rail that turns its devices
-off, the mirror gates of the summing load are pulled to ``vdda``, and ``out`` is high impedance. The next
-wake-up therefore starts from the same state every time. The power-down current at ff_hot, the corner with the most
-leakage, is plotted by block below, from the ``pd`` bench of the same run.
+With ``en`` low the reference branch is opened, every bias line is clamped to a rail, the mirror gates of
+the summing load are pulled to ``vdda``, and ``out`` is high impedance. The next wake-up therefore starts from
+the same state every time. The power-down current at ff_hot, the corner with the most leakage, is plotted by
+block below, from the ``pd`` bench of the same run.
 
 .. image:: plots/pd_current.png
 
@@ -248,11 +251,11 @@ The rules below are the integrator's. Each one comes from a case that the IP can
 The behavioural model ``model/buffer.va`` is written for OpenVAF and has the pins of the macro in the same
 order, so that it can replace the transistors in a top-level simulation. It is continuous in time. The first
 stage is a transconductance ``gm1`` behind an equivalent pole ``fp1``, limited by a tanh to the current that
-slews the Miller capacitor, into the node ``x`` with its resistance ``r1`` and capacitance. The output stage is
-an NMOS transconductance ``gmn`` from ``x`` plus the PMOS gate's, coupled from ``x`` above the corner ``fq``. The
-output has smooth limits near both rails, the input an offset and the capacitance of its wells. ``en`` scales
-every current smoothly, ``init`` holds ``out`` at mid-rail and ``x`` at its level, and the supply draws the
-quiescent current ``iq``.
+slews the Miller capacitor, into the node ``x`` with its resistance ``r1`` and capacitance. The output stage
+is an NMOS transconductance ``gmn`` from ``x`` plus the PMOS gate's, coupled from ``x`` above the corner
+``fq``. The output has smooth limits near both rails, the input an offset and the capacitance of its wells.
+``en`` scales every current smoothly, ``init`` holds ``out`` at mid-rail and ``x`` at its level, and the
+supply draws the quiescent current ``iq``.
 
 The parameters are fitted by ``scripts/fit_model.py`` from block runs at the same corner, never from the loop
 that the model is compared with: the first stage's Gm, output resistance, saturated current and offset from
@@ -371,8 +374,9 @@ CI run of commit 992e9d7.
      - ``flow``
 
 The flow's report in the same run gives 40 standard cells (637 um2, 7 of them flip-flops) on a die of 96.5 um
-by 96.5 um, placed at 15 % so that the stock power grid fits. The flow writes one extraction, and both corners are timed with it. The flow's own
-``make lvs`` fails as installed, so the sequencer has no LVS. The routed block is shown below.
+by 96.5 um, placed at 15 % so that the stock power grid fits. The flow writes one extraction, and both corners
+are timed with it. The flow's own ``make lvs`` fails as installed, so the sequencer has no LVS. The routed
+block is shown below.
 
 .. image:: plots/wake_seq_routed.png
 

@@ -1,12 +1,13 @@
 # Bulk-driven rail-to-rail buffer on IHP SG13G2
 
-A hard-macro unity-gain buffer for the ECG path of a wearable chip, for a 0.55 to 0.65 V analog rail. At
-0.6 V and 27 C it draws 63.5 nW and wakes from power-down with its output settled within 330 us and ready at
-366 us, under a small sequencer in the 1.2 V domain, so that the front end can be duty-cycled between
-heartbeats (figures of the CI run, transistors with the input stage extracted). Its input stage drives sg13_lv PMOS pairs at their n-wells, split 1:2:2, and recycles their scaled
-currents through cross-connected NMOS mirrors into a folded cascode, which raises the weak bulk
-transconductance without added current. A class-AB output with a quasi-floating PMOS gate drives 5 pF. Every
-block is a hand-written SPICE subcircuit on the kit's devices, and the input stage is drawn.
+A hard-macro unity-gain buffer for the ECG path of a wearable chip, for a 0.55 to 0.65 V analog rail. At 0.6 V
+and 27 C it draws 63.5 nW and wakes from power-down with its output settled within 330 us and ready at 366 us,
+under a small sequencer in the 1.2 V domain, so that the front end can be duty-cycled between heartbeats
+(figures of the CI run, transistors with the input stage extracted). Its input stage drives sg13_lv PMOS pairs
+at their n-wells, split 1:2:2, and recycles their scaled currents through cross-connected NMOS mirrors into a
+folded cascode, which raises the weak bulk transconductance without added current. A class-AB output with a
+quasi-floating PMOS gate drives 5 pF. Every block is a hand-written SPICE subcircuit on the kit's devices, and
+the input stage is drawn.
 
 ## 1 Block diagram
 
@@ -28,9 +29,9 @@ The macro contains five leaf cells under the wrapper `buffer` (`spice/buffer.spi
 The first stage has Gm = (3K + 2) gmb1, with gmb1 the bulk transconductance of the unit input device at 2 nA
 and K the gain of each recycling mirror (derived in `spice/bd_input.spice`). The `model` bench takes it three
 ways at each corner, from the expression with the simulated gmb1 and K, from `.ac` and from `.noise`, and they
-agree within 0.3 % at tt (117.0, 116.8 and 116.8 nS, extracted core). Planting a swap of the two injection wells
-turns the expression into (3K - 2) gmb1, and the planted fault `swapped_injection_wells` then takes the loop's
-GBW to 3.62 kHz at ss_cold, below the 4 kHz limit.
+agree within 0.3 % at tt (117.0, 116.8 and 116.8 nS, extracted core). Planting a swap of the two injection
+wells turns the expression into (3K - 2) gmb1, and the planted fault `swapped_injection_wells` then takes the
+loop's GBW to 3.62 kHz at ss_cold, below the 4 kHz limit.
 
 The output's PMOS gate `gp` takes its DC level from `vqp` through a pseudo-resistor whose gate sits on `vqr`, one
 VSG of a wide PMOS replica below `vqp`. Its conductance therefore follows `iref` (0.45 nS at ss_cold, 2.5 nS at
@@ -66,8 +67,8 @@ loop gain and power, printed as a table) runs with
 make typical
 ```
 
-and the tests (the measurement scripts' tests, `signoff run` on every configuration in `signoff/`, then the kit
-rule script on the drawn core) run with
+and the tests (the measurement scripts' tests, `signoff run` on every configuration in `signoff/`, then the
+kit rule script on the drawn core) run with
 
 ```
 make test
