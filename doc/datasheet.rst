@@ -215,10 +215,11 @@ below, from the ``wake`` bench of the same run.
 
 .. image:: plots/wake.png
 
-Every bias line is within 1 % of its settled level at least 48.9 us before ``init`` falls at tt and ss_cold.
-At ff_hot ``vqn`` sits about 1.6 % above its settled level while ``init`` holds ``x``, so it enters its band
-only as ``init`` falls. This row of the project's own is missed there and stands in ``signoff/pending``, and
-the output still settles before ``ready``.
+In the ``wake`` bench of the same run, every bias line is within 1 % of its settled level at least 48.9 us
+before ``init`` falls at tt and ss_cold, and 0 us before it at ff_hot. There ``vqn`` sits about 1.6 % above
+its settled level while ``init`` holds ``x`` (read from the bench's waveforms when the row was first missed),
+so it enters its band only as ``init`` falls. This row of the project's own is missed there and stands in
+``signoff/pending``, and the output still settles before ``ready``.
 
 6 Power-down
 ------------
@@ -385,7 +386,9 @@ block is shown below.
 
 The input core ``bd_input`` is drawn by ``layout/bd_input.py`` from the kit's PCells. Each bulk-driven PMOS
 unit sits in its own n-well, the three pairs are placed in common centroid with a dummy at each end, and the
-NMOS recycling mirrors are interleaved in common centroid. ``signoff run signoff/bd_input.toml`` passes the
-kit's DRC deck and LVS and holds the core's transconductance row at every corner. The layout is shown below.
+NMOS recycling mirrors are interleaved in common centroid. In the CI run of commit 992e9d7,
+``signoff run signoff/bd_input.toml`` passes the kit's DRC deck and LVS, and the extracted core's
+transconductance is 120.5 nS at tt, 108.9 nS at ss_cold and 116.7 nS at ff_hot against a limit of at least
+70 nS. The layout is shown below.
 
 .. image:: plots/bd_input_layout.png

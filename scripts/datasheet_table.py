@@ -83,17 +83,17 @@ def figures_from_logs(run, row):
     figures, missing = [], []
     for corner in row.get("corners", corners()):
         log = os.path.join(run, "spec", bench, corner, "run.log")
-        value = None
+        text = ""
         if os.path.isfile(log):
             with open(log) as handle:
-                for line in handle:
-                    match = pattern.match(line)
-                    if match:
-                        value = float(match.group(1))
-        if value is None or not os.path.isfile(log) or "Error" in open(log).read():
+                text = handle.read()
+        values = [float(match.group(1)) for match in map(pattern.match, text.splitlines()) if match]
+
+        # a run that ngspice voided has no figure, whatever it printed
+        if len(values) != 1 or "Error" in text:
             missing.append(corner)
         else:
-            figures.append((corner, value))
+            figures.append((corner, values[0]))
     return figures, missing
 
 

@@ -29,15 +29,16 @@ The macro contains five leaf cells under the wrapper `buffer` (`spice/buffer.spi
 The first stage has Gm = (3K + 2) gmb1, with gmb1 the bulk transconductance of the unit input device at 2 nA
 and K the gain of each recycling mirror (derived in `spice/bd_input.spice`). The `model` bench takes it three
 ways at each corner, from the expression with the simulated gmb1 and K, from `.ac` and from `.noise`, and they
-agree within 0.3 % at tt (117.0, 116.8 and 116.8 nS, extracted core). Planting a swap of the two injection
-wells turns the expression into (3K - 2) gmb1, and the planted fault `swapped_injection_wells` then takes the
-loop's GBW to 3.62 kHz at ss_cold, below the 4 kHz limit.
+agree within 0.3 % at tt (117.0, 116.8 and 116.8 nS, extracted core, CI run). Planting a swap of the two
+injection wells turns the expression into (3K - 2) gmb1, and the planted fault `swapped_injection_wells` then
+takes the loop's GBW to 3.62 kHz at ss_cold, below the 4 kHz limit (its fault run in the same CI run).
 
-The output's PMOS gate `gp` takes its DC level from `vqp` through a pseudo-resistor whose gate sits on `vqr`, one
-VSG of a wide PMOS replica below `vqp`. Its conductance therefore follows `iref` (0.45 nS at ss_cold, 2.5 nS at
-ff_hot), and no simulator shunt is needed for an operating point. While `init` is high, `out` is held at mid-rail,
-`gp` is reset to `vqg` (a boosted copy of `vqp`) and `x` to `vqn` through three MNO-size replicas, and each bias
-line is kicked past its level by a capacitor on `en_a` or `en_ab` and then trimmed by its replica.
+The output's PMOS gate `gp` takes its DC level from `vqp` through a pseudo-resistor whose gate sits on `vqr`,
+one VSG of a wide PMOS replica below `vqp`. Its conductance therefore follows `iref` (0.45 nS at ss_cold, 2.5
+nS at ff_hot in the block bench `output_stage.sp`, schematic), and no simulator shunt is needed for an
+operating point. While `init` is high, `out` is held at mid-rail, `gp` is reset to `vqg` (a boosted copy of
+`vqp`) and `x` to `vqn` through three MNO-size replicas, and each bias line is kicked past its level by a
+capacitor on `en_a` or `en_ab` and then trimmed by its replica.
 
 ## 2 Results
 
