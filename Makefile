@@ -12,7 +12,7 @@ TYPICAL   := build/signoff/typical
 .PHONY: all rtl typical test pytest signoff blocks crossings clean layout layout-png kit-rules \
         datasheet records flow-png
 
-all: rtl
+all: rtl layout
 
 # ---- Sequencer for d_cosim ----
 
@@ -24,7 +24,7 @@ $(VVP): $(RTL)
 
 # ---- The main job: the buffer at typical ----
 
-typical: rtl
+typical: rtl layout
 	signoff sim $(CONFIG) wake ac power --corner tt -j $(JOBS) --out $(TYPICAL)
 	@cat $(TYPICAL)/spec/table.md
 
@@ -41,33 +41,44 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: rtl layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-# ---- Drawn input core ----
+# ---- Drawn cells ----
 
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
-GDS            := build/gds/bd_input.gds
+DRAWN          := $(filter-out plot_layout,$(notdir $(basename $(wildcard layout/*.py))))
+GDS            := $(DRAWN:%=build/gds/%.gds)
+
+# The kit's PCell library writes its modules under fixed names in the temporary
+# directory, so every KLayout run gets a directory of its own.
+KLAYOUT_RUN = tmp=$$(mktemp -d) && TMPDIR=$$tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 layout:
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/bd_input.py
+	@for cell in $(DRAWN); do \
+	    $(KLAYOUT_RUN) klayout -zz -r layout/$$cell.py || exit 1; rm -rf $$tmp; \
+	done
 
 layout-png: layout
-	$(KLAYOUT_PYTHON) layout/plot_layout.py $(GDS) doc/plots/bd_input_layout.png
+	@for cell in $(DRAWN); do \
+	    $(KLAYOUT_RUN) $(KLAYOUT_PYTHON) layout/plot_layout.py build/gds/$$cell.gds \
+	        doc/plots/$${cell}_layout.png || exit 1; rm -rf $$tmp; \
+	done
 
 # the sequencer through the stock flow, outside sign-off, and its routed view
 ROUTED := build/flow/results/ihp-sg13g2/wake_seq/base/6_final.gds
 
 flow-png:
 	sh flow/run_flow.sh
-	$(KLAYOUT_PYTHON) layout/plot_layout.py $(ROUTED) doc/plots/wake_seq_routed.png --size 900 900 \
+	$(KLAYOUT_RUN) $(KLAYOUT_PYTHON) layout/plot_layout.py $(ROUTED) doc/plots/wake_seq_routed.png --size 900 900 \
 	    --source "the stock flow's 6_final.gds"
 
 kit-rules: layout
-	$(KLAYOUT_PYTHON) scripts/kit_rules.py $(GDS)
+	@for gds in $(GDS); do echo "---- $$gds"; $(KLAYOUT_PYTHON) scripts/kit_rules.py $$gds || exit 1; done
 
 # ---- Block benches and crossings, outside sign-off ----
 
 CORNER        ?= tt
 BLOCK_NAMES   := $(notdir $(basename $(wildcard benches/blocks/*.sp)))
-CROSSINGS     := ss_cold ff_hot_low ss_hot ff_cold ss_bcs ff_wcs
+CROSSINGS     := ss_cold ss_low_hot ss_high_cold ss_high_hot ff_low_cold ff_low_hot ff_high_cold ff_hot \
+                 ss_bcs ff_wcs
 BLOCK_DIR      = build/blocks/$(CORNER)
 
 blocks:
@@ -82,14 +93,16 @@ blocks:
 	    grep -E '^[a-z_0-9]+ *= ' $(BLOCK_DIR)/$$name.log || echo "$$name at $(CORNER): no figures"; \
 	done
 
-# The buffer's loop at the supply and temperature crossings; passive crossings have no
-# sign-off corner, so they are covered by the block benches alone. A missed row makes
-# signoff sim exit non-zero, and the next crossing still runs, so that all are recorded.
+# The buffer's loop at every combination of slow or fast process with either end of the
+# supply and temperature ranges; passive crossings have no sign-off corner, so they are
+# covered by the block benches alone. A missed row makes signoff sim exit non-zero, and the
+# next run still goes on, so that all are recorded.
 crossings: rtl layout
 	@for corner in $(CROSSINGS); do $(MAKE) --no-print-directory blocks CORNER=$$corner; done
-	-signoff sim $(CONFIG) ac wake --samples 0 --corner ff_hot --at vdd=0.55 --out build/crossings/ff_hot_low
-	-signoff sim $(CONFIG) ac wake --samples 0 --corner ss_cold --at temp=70 --out build/crossings/ss_hot
-	-signoff sim $(CONFIG) ac wake --samples 0 --corner ff_hot --at temp=0 --out build/crossings/ff_cold
+	-signoff sim $(CONFIG) ac wake --samples 0 --corner ss_cold --at vdd=0.55,0.65 --at temp=0,70 \
+	    --out build/crossings/ss
+	-signoff sim $(CONFIG) ac wake --samples 0 --corner ff_hot --at vdd=0.55,0.65 --at temp=0,70 \
+	    --out build/crossings/ff
 
 # ---- Long records of the model, outside CI ----
 

@@ -18,6 +18,11 @@ rin in_src inp 100k
 xdut vdda 0 inp out out en init vddd buffer_loaded
 
 .control
+set well_buffers = ( xdut.xbuffer.xcore )
+.endc
+.include $ROOT/benches/include/well_start.ctl
+
+.control
 set num_threads=1
 tran 20u 100.5m 0 50u
 let error = v(out) - v(inp)

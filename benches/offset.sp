@@ -13,6 +13,11 @@ rin in_src inp 100k
 xdut vdda 0 inp out out en init vddd buffer_loaded
 
 .control
+set well_buffers = ( xdut.xbuffer.xcore )
+.endc
+.include $ROOT/benches/include/well_start.ctl
+
+.control
 set num_threads=1
 * woken from power-down, because an operating point enabled often fails to converge with mismatch
 tran 1u 450u 0 2u

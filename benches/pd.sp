@@ -26,6 +26,11 @@ xdut vdda_bias vdda_input vdda_load vdda_output vdda_shift 0 inp out out iref en
 cload out 0 5p
 
 .control
+set well_buffers = ( xdut )
+.endc
+.include $ROOT/benches/include/well_start.ctl
+
+.control
 set num_threads=1
 tran 0.5u 950u 0 2u
 meas tran t_off when v(en)=0.5 fall=1

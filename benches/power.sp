@@ -17,6 +17,11 @@ rin in_src inp 100k
 xdut vdda 0 inp out out en init vddd buffer_loaded
 
 .control
+set well_buffers = ( xdut.xbuffer.xcore )
+.endc
+.include $ROOT/benches/include/well_start.ctl
+
+.control
 set num_threads=1
 tran 0.5u 560u 0 2u
 meas tran t_ready when v(ready)=0.5 rise=1

@@ -18,6 +18,11 @@ rin in_src inp 100k
 xdut vdda 0 inp out out en init vddd buffer_loaded
 
 .control
+set well_buffers = ( xdut.xbuffer.xcore )
+.endc
+.include $ROOT/benches/include/well_start.ctl
+
+.control
 set num_threads=1
 tran 2u 20.5m 0 10u
 let error = v(out) - v(inp)

@@ -30,6 +30,11 @@ rin_high in_high_src in_high 100k
 xhigh vdda 0 in_high out_high out_high en init vddd buffer_loaded
 
 .control
+set well_buffers = ( xlow.xbuffer.xcore xmid.xbuffer.xcore xhigh.xbuffer.xcore )
+.endc
+.include $ROOT/benches/include/well_start.ctl
+
+.control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames

@@ -3,6 +3,7 @@
 #------------------------------------------------------------------------------
 import os
 import re
+import sys
 
 import pya
 
@@ -13,10 +14,10 @@ import pya
 SIZES = {
     # device   w       l      ng
     "xmt":  ("8u",   "10u", 4),
-    "xmp1": ("10u",  "10u", 1),
+    "xmp1": ("10u",  "10u", 2),
     "xmp3": ("20u",  "10u", 2),
     "xmp5": ("20u",  "10u", 2),
-    "xmp2": ("10u",  "10u", 1),
+    "xmp2": ("10u",  "10u", 2),
     "xmp4": ("20u",  "10u", 2),
     "xmp6": ("20u",  "10u", 2),
     "xnd1": ("1.2u", "10u", 2),
@@ -25,7 +26,8 @@ SIZES = {
     "xno2": ("3u",   "10u", 5),
 }
 STACK = 5
-INPUT_UNIT = {"w": "10u", "l": "10u", "ng": "1"}
+UNIT_LENGTH = "10u"
+DUMMY_WIDTH = 10.0
 MIRROR_FINGER = {"w": "0.6u", "l": "10u", "ng": "1"}
 
 #------------------------------------------------------------------------------
@@ -48,9 +50,10 @@ MIRRORS = {
     "xno2": ("dn", "sp"),
 }
 
-# one unit per input finger: MP3 to MP6 mirrored about the centre, MP1 and MP2 beside it
-INPUT_ROW = ["dummy", "xmp5", "xmp6", "xmp3", "xmp4", "xmp1",
-             "xmp2", "xmp4", "xmp3", "xmp6", "xmp5", "dummy"]
+# one unit per input finger, every pair mirrored about the centre of the row; MP1 and
+# MP2 are drawn as two half units each, so that they share that centre too
+INPUT_ROW = ["dummy", "xmp5", "xmp6", "xmp3", "xmp4", "xmp1", "xmp2",
+             "xmp2", "xmp1", "xmp4", "xmp3", "xmp6", "xmp5", "dummy"]
 # one column per mirror finger, every centroid within 0.1 pitch of the centre
 MIRROR_ROW = ["xno2", "xno1", "xnd1", "xno2", "xno1", "xnd2", "xno1",
               "xno2", "xnd2", "xno1", "xno2", "xnd1", "xno1", "xno2"]
@@ -73,6 +76,12 @@ LEVEL_A     = -14.4     # bottom of the top mirror level
 #------------------------------------------------------------------------------
 # Check the table against the schematic
 #------------------------------------------------------------------------------
+# klayout -zz ends with status 0 on SystemExit, so a failed check exits here.
+def fail(message):
+    sys.stderr.write("bd_input.py: %s\n" % message)
+    sys.exit(1)
+
+
 with open("spice/bd_input.spice") as spice:
     for line in spice:
         fields = line.split("$")[0].split()
@@ -82,11 +91,18 @@ with open("spice/bd_input.spice") as spice:
         stem = fields[0] if fields[0] in SIZES else fields[0][:-1]
         drawn = SIZES.get(stem)
         if drawn is None or drawn != (values["w"], values["l"], int(values.get("ng", 1))):
-            raise SystemExit("bd_input.py: %s differs from the table" % fields[0])
+            fail("%s differs from the table" % fields[0])
 for name, (w, l, ng) in SIZES.items():
     count = INPUT_ROW.count(name) or MIRROR_ROW.count(name) or 1
     if count != ng and name != "xmt":
-        raise SystemExit("bd_input.py: %s has %d units, not %d" % (name, count, ng))
+        fail("%s has %d units, not %d" % (name, count, ng))
+
+# every input pair on the centre of the row, as the offset budget assumes
+centre = (len(INPUT_ROW) - 1) / 2
+for name in INPUT_ROW[1:-1]:
+    places = [i for i, entry in enumerate(INPUT_ROW) if entry == name]
+    if abs(sum(places) / len(places) - centre) > 1e-9:
+        fail("%s is not centred on the row" % name)
 
 #------------------------------------------------------------------------------
 # Layout and helpers
@@ -189,10 +205,18 @@ row_x = TAIL_X + tail_width + 2.0 + 0.62
 active = [i for i, name in enumerate(INPUT_ROW) if name != "dummy"]
 for i, name in enumerate(INPUT_ROW):
     x = row_x + UNIT_PITCH * i
-    place(dict(INPUT_UNIT, model="pmos"), x, 0)
-    rect("NWell", x - 0.31, -2.3, x + 10.99, 10.31)
+    if name == "dummy":
+        width = DUMMY_WIDTH
+    else:
+        w, l, ng = SIZES[name]
+        width = float(w[:-1]) / ng
+    place({"model": "pmos", "w": "%gu" % width, "l": UNIT_LENGTH, "ng": "1"}, x, 0)
+    rect("NWell", x - 0.31, -2.3, x + 10.99, width + 0.31)
     tap(x + 4.84, -2.0, False)
-    gate_head(x, 10.0, 1)
+    gate_head(x, width, 1)
+    if width < DUMMY_WIDTH:
+        # a half unit's gate rises to the vbg bar of the full units
+        rect("Metal1", x + 5.19, width + 0.37, x + 5.49, 10.63)
     if name == "dummy":
         # gate, source, drain and well all on vdda
         rect("Metal1", x + 10.38, 0, x + 10.68, 10.63)

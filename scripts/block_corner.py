@@ -15,16 +15,23 @@ import tomllib
 
 LIMITS = "signoff/buffer.limits.toml"
 
-# crossing: (base corner, changes)
+# crossing: (base corner, changes); the slow and fast corners at the other ends of the
+# supply and temperature ranges, and the passives against the transistors
 CROSSINGS = {
-    "ff_hot_low":  ("ff_hot",  {"vdd": 0.55}),
-    "ss_hot":      ("ss_cold", {"temp": 70}),
-    "ff_cold":     ("ff_hot",  {"temp": 0}),
-    "ss_bcs":      ("ss_cold", {"res": "bcs", "cap": "bcs"}),
-    "ff_wcs":      ("ff_hot",  {"res": "wcs", "cap": "wcs"}),
+    "ss_low_hot":   ("ss_cold", {"temp": 70}),
+    "ss_high_cold": ("ss_cold", {"vdd": 0.65}),
+    "ss_high_hot":  ("ss_cold", {"vdd": 0.65, "temp": 70}),
+    "ff_low_cold":  ("ff_hot",  {"vdd": 0.55, "temp": 0}),
+    "ff_low_hot":   ("ff_hot",  {"vdd": 0.55}),
+    "ff_high_cold": ("ff_hot",  {"temp": 0}),
+    "ss_bcs":       ("ss_cold", {"res": "bcs", "cap": "bcs"}),
+    "ff_wcs":       ("ff_hot",  {"res": "wcs", "cap": "wcs"}),
 }
 
 PASSIVE = {None: "typ", "typ": "typ", "wcs": "wcs", "bcs": "bcs"}
+
+# the kit's diodes have no skewed corners, so sf and fs take the typical ones
+DIODE = {"ss": "ss", "ff": "ff"}
 
 CELLS = ["level_down", "bias_mirror", "bd_input", "fc_load", "classab_out"]
 
@@ -62,7 +69,7 @@ def include_text(corner, root):
         f".lib cornerMOShv.lib mos_{process}",
         f".lib cornerCAP.lib cap_{PASSIVE[corner.get('cap')]}",
         f".lib cornerRES.lib res_{PASSIVE[corner.get('res')]}",
-        f".lib cornerDIO.lib dio_{process}",
+        f".lib cornerDIO.lib dio_{DIODE.get(process, 'tt')}",
         f".temp {corner['temp']}",
         f".param vdd={corner['vdd']} vddd={params['vddd']} iref={params['iref']} temp_c={corner['temp']}",
         f".include {os.environ['PDK_ROOT']}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",

@@ -138,28 +138,35 @@ def instance_parameters(words):
     return {key.lower(): value for key, value in (word.split("=", 1) for word in words if "=" in word)}
 
 
-def mim_size(netlist, cell="classab_out", instance="xcc"):
-    """Drawn w and l of a cap_cmim instance, in um."""
+def mim_size(netlist, cell="classab_out", nets=("x", "out")):
+    """Drawn w and l of the cap_cmim between two nets, in um, schematic or extracted alike."""
+    capacitors = ("cap_cmim", "cap_rfcmim", "cparasitic")
     for words in subckt_lines(netlist, cell):
-        if words[0].lower() != instance:
+        if len(words) < 4 or {net.lower() for net in words[1:3]} != set(nets):
             continue
-        if len(words) < 4 or words[3].lower() != "cap_cmim":
-            raise FitError(f"{cell}.{instance} is not a cap_cmim")
+        if words[3].lower() not in capacitors and not words[0].lower().startswith("c"):
+            continue
+        if words[3].lower() != "cap_cmim":
+            raise FitError(f"{cell}: the capacitor from {nets[0]} to {nets[1]} is not a cap_cmim")
         parameters = instance_parameters(words[4:])
         if "w" not in parameters or "l" not in parameters:
-            raise FitError(f"{cell}.{instance} has no w or l")
+            raise FitError(f"{cell}: the cap_cmim from {nets[0]} to {nets[1]} has no w or l")
         return parse_number(parameters["w"]) * 1e6, parse_number(parameters["l"]) * 1e6
-    raise FitError(f"no instance {instance} in {cell}")
+    raise FitError(f"{cell}: no capacitor from {nets[0]} to {nets[1]}")
+
+
+# MP1 and MP3 feed the dp diode, one and two units of the stage's 1:2:2 split
+DP_SIDE_UNITS = 3
 
 
 def input_probes(netlist, cell="bd_input"):
     """bd_input devices found by their nets, schematic or extracted alike.
 
-    Returns the unit input device (drain dp, gate vbg, source cs, well inp, the
-    narrowest), every input device that feeds the dp diode, and every device of
-    the recycling sink from sn, whose gate is dp.
+    Returns every input device that feeds the dp diode (drain dp, gate vbg, source
+    cs, well inp), which together hold DP_SIDE_UNITS units however their fingers
+    are drawn, and every device of the recycling sink from sn, whose gate is dp.
     """
-    unit, inputs, sinks = None, [], []
+    inputs, sinks = [], []
     for words in subckt_lines(netlist, cell):
         if len(words) < 6 or not words[0].lower().startswith("x"):
             continue
@@ -168,14 +175,11 @@ def input_probes(netlist, cell="bd_input"):
         model = words[5].lower()
         if model == "sg13_lv_pmos" and gate == "vbg" and bulk == "inp" and {drain, source} == {"dp", "cs"}:
             inputs.append(name)
-            width = parse_number(instance_parameters(words[6:]).get("w", "0"))
-            if unit is None or width < unit[1]:
-                unit = (name, width)
         if model == "sg13_lv_nmos" and gate == "dp" and "sn" in (drain, source):
             sinks.append(name)
-    if unit is None or not sinks:
+    if not inputs or not sinks:
         raise FitError(f"{cell}: the input devices or the recycling sink were not found by their nets")
-    return unit[0], inputs, sinks
+    return inputs, sinks
 
 
 #------------------------------------------------------------------------------

@@ -115,7 +115,7 @@ def run_deck(deck, folder):
 
 def probe_fields(netlist_text, instance="xin"):
     """ngspice expressions for the unit input device and the mirror currents."""
-    unit, inputs, sinks = fit_model.input_probes(netlist_text)
+    inputs, sinks = fit_model.input_probes(netlist_text)
 
     def vector(name, model, quantity):
         return f"@n.{instance}.{name}.n{model}[{quantity}]"
@@ -123,7 +123,8 @@ def probe_fields(netlist_text, instance="xin"):
     currents = [vector(name, "sg13_lv_pmos", "ids") for name in inputs]
     sink_currents = [vector(name, "sg13_lv_nmos", "ids") for name in sinks]
     return {
-        "gmb_unit": f"abs({vector(unit, 'sg13_lv_pmos', 'gmb')})",
+        "gmb_unit": "(" + " + ".join(f"abs({vector(name, 'sg13_lv_pmos', 'gmb')})" for name in inputs)
+                    + f") / {fit_model.DP_SIDE_UNITS}",
         "input_sum": " + ".join(f"abs({name})" for name in currents),
         "sink_sum": " + ".join(f"abs({name})" for name in sink_currents),
         "probe_vectors": " ".join(currents + sink_currents),

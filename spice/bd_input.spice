@@ -22,12 +22,12 @@
 xmt   cs   vbp  vdda vdda sg13_lv_pmos w=8u  l=10u ng=4 $ four vbp units, 20 nA
 
 * input devices, inp side
-xmp1  dp   vbg  cs   inp  sg13_lv_pmos w=10u l=10u ng=1 $ unit, 100 um2 for 2.2 mV/sqrt(2) per pair
+xmp1  dp   vbg  cs   inp  sg13_lv_pmos w=10u l=10u ng=2 $ unit as two halves, 100 um2 for 2.2 mV/sqrt(2) per pair
 xmp3  dp   vbg  cs   inp  sg13_lv_pmos w=20u l=10u ng=2 $ two units
 xmp5  sp   vbg  cs   inp  sg13_lv_pmos w=20u l=10u ng=2 $ two units, injection
 
 * input devices, inn side
-xmp2  dn   vbg  cs   inn  sg13_lv_pmos w=10u l=10u ng=1 $ matches MP1
+xmp2  dn   vbg  cs   inn  sg13_lv_pmos w=10u l=10u ng=2 $ matches MP1
 xmp4  dn   vbg  cs   inn  sg13_lv_pmos w=20u l=10u ng=2 $ matches MP3
 xmp6  sn   vbg  cs   inn  sg13_lv_pmos w=20u l=10u ng=2 $ matches MP5
 

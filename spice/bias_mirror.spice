@@ -63,17 +63,20 @@ xrge   rg4  vbg  gbot vssa sg13_lv_nmos w=2.4u  l=10u ng=4          $ chain
 * The clamp lifts vbg to vdda in power-down, which turns the chains fully on,
 * so their common foot is opened to keep vdda off their gates.
 xgf    gbot en   vssa vssa sg13_hv_nmos w=1u    l=0.5u              $ 0.3 mV at 20 nA
+xcgb   gbot en   vdda vdda sg13_lv_pmos w=0.3u  l=0.5u              $ holds the chains at vdda in power-down
 
 *------------------------------------------------------------------------------
 * vbnc and vbpc replicas
 *------------------------------------------------------------------------------
 xrnc   vbnc vbnc vssa vssa sg13_lv_nmos w=0.5u  l=10u               $ cascode replica
 xrpc   vbpc vbpc vdda vdda sg13_lv_pmos w=0.4u  l=10u               $ cascode replica
-xkpca  vbpc vbn  kpc1 vssa sg13_lv_nmos w=0.45u l=10u ng=3          $ 3 nA, three vbn units
+* With vbpc clamped to vdda the sink leaked 1 nA at ff_hot in power-down, so an
+* sg13_hv switch cuts it. The switch sits at the top, because at the foot it left
+* the stack's nodes to leakage in power-down.
+xkpcs  vbpc en   kpct vssa sg13_hv_nmos w=0.3u  l=0.5u              $ 0.1 pA off, 0.1 MOhm on
+xkpca  kpct vbn  kpc1 vssa sg13_lv_nmos w=0.45u l=10u ng=3          $ 3 nA, three vbn units
 xkpcb  kpc1 vbn  kpc2 vssa sg13_lv_nmos w=0.45u l=10u ng=3          $ stack
-xkpcc  kpc2 vbn  kpcf vssa sg13_lv_nmos w=0.45u l=10u ng=3          $ stack
-* With vbpc clamped to vdda the sink leaked 1 nA at ff_hot in power-down.
-xkpcf  kpcf en   vssa vssa sg13_hv_nmos w=0.3u  l=0.5u              $ foot, 0.1 pA off
+xkpcc  kpc2 vbn  vssa vssa sg13_lv_nmos w=0.45u l=10u ng=3          $ stack
 
 *------------------------------------------------------------------------------
 * vqp replica with its sink
@@ -81,6 +84,11 @@ xkpcf  kpcf en   vssa vssa sg13_hv_nmos w=0.3u  l=0.5u              $ foot, 0.1 
 xrqpa  rp1  vqp  vdda vdda sg13_lv_pmos w=0.5u  l=0.5u              $ MPO replica, 3 in series
 xrqpb  rp2  vqp  rp1  vdda sg13_lv_pmos w=0.5u  l=0.5u              $ stack
 xrqpc  vqp  vqp  rp2  vdda sg13_lv_pmos w=0.5u  l=0.5u              $ stack
+* Power-down leaves each node between two off PMOS of a stack to leakage alone, and
+* the operating point failed on such nodes at ss_cold and fs. Every one of them has
+* a clamp to vdda on en, like the line clamps.
+xcrp1  rp1  en   vdda vdda sg13_lv_pmos w=0.3u  l=0.5u              $ stack node clamp
+xcrp2  rp2  en   vdda vdda sg13_lv_pmos w=0.3u  l=0.5u              $ stack node clamp
 xkqpa  vqp  vbn  kqp1 vssa sg13_lv_nmos w=0.3u l=10u ng=2 $ 2 nA, with 1 nA more through xrqr
 xkqpb  kqp1 vbn  kqp2 vssa sg13_lv_nmos w=0.3u l=10u ng=2    $ stack
 xkqpc  kqp2 vbn  vssa vssa sg13_lv_nmos w=0.3u l=10u ng=2    $ stack
@@ -103,6 +111,8 @@ xkqrc  kqr2 vbn  vssa vssa sg13_lv_nmos w=0.15u l=10u     $ stack
 xsqna  sq1  vqp  vdda vdda sg13_lv_pmos w=0.5u  l=0.5u              $ MPO replica, 3 in series
 xsqnb  sq2  vqp  sq1  vdda sg13_lv_pmos w=0.5u  l=0.5u              $ stack
 xsqnc  vqn  vqp  sq2  vdda sg13_lv_pmos w=0.5u  l=0.5u              $ stack
+xcsq1  sq1  en   vdda vdda sg13_lv_pmos w=0.3u  l=0.5u              $ stack node clamp
+xcsq2  sq2  en   vdda vdda sg13_lv_pmos w=0.3u  l=0.5u              $ stack node clamp
 xrqn01 vqn  vqn  rq1  vssa sg13_lv_nmos w=0.2u  l=10u               $ MNO replica, 12 in series
 xrqn02 rq1  vqn  rq2  vssa sg13_lv_nmos w=0.2u  l=10u               $ stack
 xrqn03 rq2  vqn  rq3  vssa sg13_lv_nmos w=0.2u  l=10u               $ stack
@@ -127,8 +137,11 @@ xrqn12 rq11 vqn  vssa vssa sg13_lv_nmos w=0.2u  l=10u               $ stack
 * vbg: four copies of source, pair and chain
 xbsg   dsg  vbp  vdda vdda sg13_lv_pmos w=6.4u  l=10u ng=4          $ four vbg sources, 16 nA
 xwsg   dsg  init_ab csr vdda sg13_lv_pmos w=0.3u l=0.5u             $ csr is 0.49 V at ss_cold
+xcsg   dsg  en   vdda vdda sg13_lv_pmos w=0.3u  l=0.5u              $ node clamp
+xccsr  csr  en   vdda vdda sg13_lv_pmos w=0.3u  l=0.5u              $ node clamp, pair well included
 xbgp   dbgp vbg  csr  csr  sg13_lv_pmos w=80u   l=10u ng=8          $ four pairs, share the well
 xwbgp  dbgp init vbg  vssa sg13_hv_nmos w=0.3u  l=0.5u              $ pair drains
+xcbgp  dbgp en   vdda vdda sg13_lv_pmos w=0.3u  l=0.5u              $ node clamp
 xbga   dbg  vbg  bg1  vssa sg13_lv_nmos w=9.6u  l=10u ng=16         $ four chains
 xbgb   bg1  vbg  bg2  vssa sg13_lv_nmos w=9.6u  l=10u ng=16         $ stack
 xbgc   bg2  vbg  bg3  vssa sg13_lv_nmos w=9.6u  l=10u ng=16         $ stack
@@ -144,6 +157,9 @@ xwbg   dbg  init vbg  vssa sg13_hv_nmos w=0.3u  l=0.5u              $ chain drai
 xgqa   gq1  vqg  vdda vdda sg13_lv_pmos w=3u    l=0.5u ng=6         $ six replicas, 3 in series
 xgqb   gq2  vqg  gq1  vdda sg13_lv_pmos w=3u    l=0.5u ng=6         $ stack
 xgqc   dgq  vqg  gq2  vdda sg13_lv_pmos w=3u    l=0.5u ng=6         $ stack
+xcgq1  gq1  en   vdda vdda sg13_lv_pmos w=0.3u  l=0.5u              $ stack node clamp
+xcgq2  gq2  en   vdda vdda sg13_lv_pmos w=0.3u  l=0.5u              $ stack node clamp
+xcgq3  dgq  en   vdda vdda sg13_lv_pmos w=0.3u  l=0.5u              $ stack node clamp
 xwgq   dgq  init vqg  vssa sg13_hv_nmos w=0.3u  l=0.5u              $ replica drains
 xgka   dgk  vbn  gk1  vssa sg13_lv_nmos w=2.55u l=10u ng=17         $ 17 vbn units
 xgkb   gk1  vbn  gk2  vssa sg13_lv_nmos w=2.55u l=10u ng=17         $ stack
@@ -156,6 +172,9 @@ xgt    vqg  init vqp  vdda sg13_lv_pmos w=0.3u  l=0.5u              $ tie, held 
 xbsqa  bs1  vqp  vdda vdda sg13_lv_pmos w=18u   l=0.5u ng=36        $ three MPO currents, 3 in series
 xbsqb  bs2  vqp  bs1  vdda sg13_lv_pmos w=18u   l=0.5u ng=36        $ stack
 xbsqc  dbsq vqp  bs2  vdda sg13_lv_pmos w=18u   l=0.5u ng=36        $ stack
+xcbs1  bs1  en   vdda vdda sg13_lv_pmos w=0.3u  l=0.5u              $ stack node clamp
+xcbs2  bs2  en   vdda vdda sg13_lv_pmos w=0.3u  l=0.5u              $ stack node clamp
+xcbs3  dbsq en   vdda vdda sg13_lv_pmos w=0.3u  l=0.5u              $ stack node clamp
 xwsq   dbsq init vqn  vssa sg13_hv_nmos w=1u    l=0.5u              $ its drop leaves the stack saturated
 xbrq   dbrq vqn  vssa vssa sg13_lv_nmos w=0.6u  l=10u ng=3          $ three MNO-size diodes
 xwrq   dbrq init vqn  vssa sg13_hv_nmos w=1u    l=0.5u              $ 10 mV at 100 nA, ss_cold
@@ -190,12 +209,5 @@ xcqr   vqr  en   vdda vdda sg13_lv_pmos w=0.3u l=0.5u        $ small gate, fully
 xcnc   vbnc en_ab vssa vssa sg13_hv_nmos w=0.3u l=0.5u
 xcqn   vqn  en_ab vssa vssa sg13_hv_nmos w=0.3u l=0.5u
 xcbn   vbn  en_ab vssa vssa sg13_hv_nmos w=0.3u l=0.5u
-
-*------------------------------------------------------------------------------
-* Wiring
-*------------------------------------------------------------------------------
-xcw_vbn  vbn  vssa cparasitic c=5f
-xcw_csr  csr  vssa cparasitic c=3f
-xcw_gbot gbot vssa cparasitic c=2f
 
 .ends bias_mirror

@@ -22,10 +22,10 @@ xoutput vdda_output vssa x out vqp vqn vqr en en_ab init init_ab vqg classab_out
 
 * Well junctions of the six input devices of bd_input and of the pseudo-resistor of
 * classab_out, placed here because the sign-off reads no ddnwpsub inside a listed cell.
-xwell1   inp  vssa ddnwpsub w=13u l=14u $ one finger of 10u x 10u plus enclosure
+xwell1   inp  vssa ddnwpsub w=5.3u l=32.5u $ two half-unit wells of 11.3u x 7.6u, same area and edge
 xwell3   inp  vssa ddnwpsub w=13u l=25u $ two fingers
 xwell5   inp  vssa ddnwpsub w=13u l=25u $ two fingers
-xwell2   inn  vssa ddnwpsub w=13u l=14u $ one finger
+xwell2   inn  vssa ddnwpsub w=5.3u l=32.5u $ two half-unit wells
 xwell4   inn  vssa ddnwpsub w=13u l=25u $ two fingers
 xwell6   inn  vssa ddnwpsub w=13u l=25u $ two fingers
 xwellr   vqp  vssa ddnwpsub w=2u  l=2u  $ well of the pseudo-resistor

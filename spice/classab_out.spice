@@ -66,10 +66,9 @@ XMDS   top  init_ab vdda vdda sg13_lv_pmos w=4u   l=0.5u ng=1 $ off at VSG = 0 i
 * ss_cold, and the same diodes then draw about 4 uA at ff_hot, during init only.
 XMDH   mid  mid     top  top  sg13_lv_pmos w=12u  l=0.5u ng=4
 XMDL   bot  bot     mid  mid  sg13_lv_pmos w=12u  l=0.5u ng=4
-* The sign-off reads no ddnwpsub inside a listed cell, so each well's junction to the
-* substrate is its capacitance alone: 56 um2 at 0.07 fF/um2 and 36 um of edge at 0.47 fF/um.
-XCDH   top  vssa    cparasitic c=21f      $ well of XMDH
-XCDL   mid  vssa    cparasitic c=21f      $ well of XMDL
+* The junction of each well to the substrate, about 21 fF, is not in the netlist. The
+* sign-off takes no ddnwpsub inside a listed cell, its LVS refuses an ideal capacitor in
+* its place, and the extraction carries no well junction. Both nodes move only in init.
 * sg13_hv on init, 0.1 pA off in operation
 XMDN   bot  init    vssa vssa sg13_hv_nmos w=4u   l=0.5u ng=1 $ about 2 kOhm, 8 mV at 4 uA, ff_hot
 XMPC   out  init    mid  vssa sg13_hv_nmos w=1u   l=0.5u ng=1 $ 0.1 MOhm with mid at 0.3 V, ss_cold
@@ -78,14 +77,5 @@ XMPC   out  init    mid  vssa sg13_hv_nmos w=1u   l=0.5u ng=1 $ 0.1 MOhm with mi
 XMCT   top  init    vdda vdda sg13_lv_pmos w=0.3u l=0.5u ng=1 $ small gate, held 0.5 V beyond off in init
 XMCM   mid  init    vdda vdda sg13_lv_pmos w=0.3u l=0.5u ng=1 $ same
 XMCB   bot  init    vdda vdda sg13_lv_pmos w=0.3u l=0.5u ng=1 $ same
-
-*------------------------------------------------------------------------------
-* Wire loads
-*------------------------------------------------------------------------------
-
-XCPX   x    vssa    cparasitic c=10f      $ Cq bottom plate and the route from fc_load
-XCPG   gp   vssa    cparasitic c=5f       $ short local node
-XCPO   out  vssa    cparasitic c=30f      $ Cc bottom plate
-XCPM   mid  vssa    cparasitic c=3f       $ short local node
 
 .ends classab_out

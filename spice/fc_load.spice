@@ -30,10 +30,4 @@ xmtie sp   init sn   vssa sg13_hv_nmos w=0.3u l=0.5u ng=1 $ tens of kOhm at 0.1 
 * of W/L 5 leak 3.5 nA at ff_hot. The 1.2 V en holds it 0.6 V beyond off in operation.
 xmpd  y    en   vdda vdda sg13_lv_pmos w=0.3u l=1u   ng=1
 
-* wire loads
-xc1   y    vssa cparasitic c=5f $ mirror gate bus
-xc2   xm   vssa cparasitic c=3f $ short internal link
-xc3   ym   vssa cparasitic c=3f $ short internal link
-xc4   x    vssa cparasitic c=5f $ route to classab_out
-
 .ends fc_load

@@ -19,7 +19,4 @@ xmn1  outb in   vssa vssa sg13_hv_nmos w=0.3u l=1u     $ edge of 30 ns at ss_col
 xmp2  out  outb vdda vdda sg13_lv_pmos w=0.5u l=0.5u   $ edge near 1 us into 2.5 pF, ss_cold
 xmn2  out  outb vssa vssa sg13_lv_nmos w=0.3u l=4u     $ 1.2 um2; leaks 1.5 nA at ff_hot while en is high
 
-* wiring
-xcw_outb outb vssa cparasitic c=3f
-
 .ends level_down

@@ -423,15 +423,13 @@ Cw1 cs dp 1.6e-15
 
 
 def test_input_devices_found_by_their_nets_in_the_schematic():
-    unit, inputs, sinks = fm.input_probes(SCHEMATIC)
-    assert unit == "xmp1"
+    inputs, sinks = fm.input_probes(SCHEMATIC)
     assert inputs == ["xmp1", "xmp3"]
     assert sinks == ["xno1a"]
 
 
 def test_input_devices_found_by_their_nets_in_the_extraction():
-    unit, inputs, sinks = fm.input_probes(EXTRACTED)
-    assert unit == "x9"
+    inputs, sinks = fm.input_probes(EXTRACTED)
     assert inputs == ["x9", "x37"]
     assert sinks == ["x4", "x57"]
 
@@ -445,6 +443,17 @@ def test_miller_capacitor_size_from_the_project_netlist():
     with open(os.path.join(ROOT, "spice", "classab_out.spice")) as handle:
         width, length = fm.mim_size(handle.read())
     assert (width, length) == pytest.approx((38.7, 38.7))
+
+
+def test_miller_capacitor_found_by_its_nets_in_the_extraction():
+    netlist = ".subckt classab_out x out gp\nX11 gp x cap_cmim l=20u w=20u\nX1 x out cap_cmim l=38.7u w=38.7u\n.ends classab_out\n"
+    assert fm.mim_size(netlist) == pytest.approx((38.7, 38.7))
+
+
+def test_miller_capacitor_missing_raises():
+    netlist = ".subckt classab_out x out gp\nX11 gp x cap_cmim l=20u w=20u\n.ends classab_out\n"
+    with pytest.raises(fm.FitError, match="no capacitor"):
+        fm.mim_size(netlist)
 
 
 def test_miller_capacitor_that_is_no_mim_raises():

@@ -1,0 +1,201 @@
+#------------------------------------------------------------------------------
+# level_down.py  drawn down-level shifter
+#------------------------------------------------------------------------------
+import os
+import re
+import sys
+
+import pya
+
+#------------------------------------------------------------------------------
+# Sizes, as in spice/level_down.spice
+#------------------------------------------------------------------------------
+SIZES = {
+    # device  model           w       l      ng
+    "xmp1": ("sg13_lv_pmos", "0.5u", "0.5u", 1),
+    "xmn1": ("sg13_hv_nmos", "0.3u", "1u",   1),
+    "xmp2": ("sg13_lv_pmos", "0.5u", "0.5u", 1),
+    "xmn2": ("sg13_lv_nmos", "0.3u", "4u",   1),
+}
+PCELL = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "sg13_hv_nmos": "nmosHV"}
+
+# inverters as input, output, PMOS and NMOS, one column each
+STAGES = [("in", "outb", "xmp1", "xmn1"), ("outb", "out", "xmp2", "xmn2")]
+
+#------------------------------------------------------------------------------
+# Placement, um
+#------------------------------------------------------------------------------
+STAGE_X  = [1.0, 5.5]
+ROW_N    = 0.0
+ROW_P    = 3.5
+RAIL_N   = ROW_N - 2.3      # bottom of the substrate ties
+RAIL_P   = ROW_P + 1.3      # bottom of the well ties
+OUTB_Y   = 1.9              # M2 from the first drain to the second gate
+WIDTH    = 9.5
+
+#------------------------------------------------------------------------------
+# Check the table against the schematic
+#------------------------------------------------------------------------------
+# KLayout ends a script quietly with status 0 on SystemExit with a message, so a
+# mismatch is written out and ends the run with status 1.
+def fail(text):
+    sys.stderr.write("level_down.py: %s\n" % text)
+    sys.exit(1)
+
+
+found = set()
+with open("spice/level_down.spice") as spice:
+    for line in spice:
+        fields = line.split("$")[0].split()
+        if len(fields) < 6 or not fields[5].startswith("sg13_"):
+            continue
+        values = dict(re.findall(r"(\w+)=(\S+)", line.split("$")[0]))
+        drawn = SIZES.get(fields[0])
+        if drawn is None or drawn != (fields[5], values["w"], values["l"], int(values.get("ng", 1))):
+            fail("%s differs from the table" % fields[0])
+        found.add(fields[0])
+if found != set(SIZES):
+    fail("%s not in the schematic" % ", ".join(sorted(set(SIZES) - found)))
+
+#------------------------------------------------------------------------------
+# Layout and helpers
+#------------------------------------------------------------------------------
+layout = pya.Layout()
+layout.technology_name = "sg13g2"
+layout.dbu = 0.001
+top = layout.create_cell("level_down")
+
+LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0),
+          "Metal1.text": (8, 25), "Via1": (19, 0), "Metal2": (10, 0),
+          "Metal2.text": (10, 25), "pSD": (14, 0), "NWell": (31, 0), "ThickGateOx": (44, 0)}
+LAYER = {name: layout.layer(*number) for name, number in LAYERS.items()}
+
+
+def rect(layer, x1, y1, x2, y2):
+    top.shapes(LAYER[layer]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def label(layer, text, x, y):
+    top.shapes(LAYER[layer + ".text"]).insert(pya.DText(text, pya.DTrans(x, y)))
+
+
+def wire(layer, x, y1, y2):
+    rect(layer, x - 0.15, y1, x + 0.15, y2)
+
+
+def via(x, y):
+    rect("Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    rect("Metal1", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+    rect("Metal2", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+
+
+def contacts(x1, y1, x2, y2):
+    columns = int((x2 - x1 + 0.18) / 0.34 + 1e-6)
+    rows = int((y2 - y1 + 0.18) / 0.34 + 1e-6)
+    x0 = (x1 + x2 - columns * 0.34 + 0.18) / 2
+    y0 = (y1 + y2 - rows * 0.34 + 0.18) / 2
+    for i in range(columns):
+        for j in range(rows):
+            x, y = x0 + 0.34 * i, y0 + 0.34 * j
+            rect("Cont", x, y, x + 0.16, y + 0.16)
+
+
+def tap(x, y, substrate):
+    rect("Activ", x, y, x + 1.0, y + 1.0)
+    contacts(x + 0.2, y + 0.2, x + 0.8, y + 0.8)
+    rect("Metal1", x + 0.1, y + 0.1, x + 0.9, y + 0.9)
+    if substrate:
+        rect("pSD", x - 0.1, y - 0.1, x + 1.1, y + 1.1)
+
+
+def gate_tab(x, y, length, up):
+    # contacted poly tab above the active (up) or below it
+    columns = max(1, min(5, int((length - 0.5 + 0.18) / 0.34)))
+    half = (columns * 0.34 - 0.18) / 2
+    left = x + 0.34
+    edge = y if up else y - 0.75
+    middle = y + 0.4 if up else y - 0.4
+    centre = left + length / 2
+    rect("GatPoly", left, edge, left + length, edge + 0.75)
+    contacts(centre - half, middle - 0.08, centre + half, middle + 0.08)
+    rect("Metal1", centre - max(half + 0.05, 0.15), middle - 0.15,
+         centre + max(half + 0.05, 0.15), middle + 0.15)
+    return centre, middle
+
+
+def place(model, params, x, y):
+    # PCells are generated one at a time, each variant once
+    key = (model,) + tuple(sorted(params.items()))
+    if key not in place.cells:
+        place.cells[key] = layout.create_cell(model, "SG13_dev", params)
+    top.insert(pya.DCellInstArray(place.cells[key].cell_index(), pya.DTrans(x, y)))
+
+
+place.cells = {}
+
+
+def device(name):
+    model, w, l, ng = SIZES[name]
+    length = float(l[:-1])
+    return PCELL[model], {"w": w, "l": l, "ng": str(ng)}, length, float(w[:-1])
+
+
+#------------------------------------------------------------------------------
+# Two inverters, gates joined on Metal1, drains joined on Metal2
+#------------------------------------------------------------------------------
+gates = {}
+drains = {}
+for x, (gate, drain, pmos, nmos) in zip(STAGE_X, STAGES):
+    model, params, length, width = device(pmos)
+    place(model, params, x, ROW_P)
+    p_gate = gate_tab(x, ROW_P, length, False)
+    p_drain = x + length + 0.53
+    wire("Metal1", x + 0.15, ROW_P + width - 0.3, RAIL_P + 0.5)
+
+    # NMOS shifted so that both gates sit on one vertical
+    model, params, length, width = device(nmos)
+    x_n = p_gate[0] - 0.34 - length / 2
+    place(model, params, x_n, ROW_N)
+    n_gate = gate_tab(x_n, ROW_N + width, length, True)
+    n_drain = x_n + length + 0.53
+    wire("Metal1", x_n + 0.15, RAIL_N + 0.5, ROW_N + 0.3)
+    if model == "nmosHV":
+        # the thick oxide also covers the contacted tab
+        rect("ThickGateOx", x_n - 0.27, ROW_N - 0.52, x_n + length + 0.95, ROW_N + width + 1.1)
+
+    wire("Metal1", p_gate[0], n_gate[1], p_gate[1])
+    gates[gate] = p_gate[0]
+
+    # drains joined on Metal2
+    via(p_drain, ROW_P + 0.25)
+    via(n_drain, ROW_N + 0.15)
+    rect("Metal2", p_drain - 0.15, ROW_P + 0.1, n_drain + 0.15, ROW_P + 0.4)
+    wire("Metal2", n_drain, ROW_N, ROW_P + 0.4)
+    drains[drain] = n_drain
+
+via(gates["outb"], OUTB_Y)
+rect("Metal2", drains["outb"] - 0.15, OUTB_Y - 0.15, gates["outb"] + 0.15, OUTB_Y + 0.15)
+
+#------------------------------------------------------------------------------
+# Rails with their ties, wells
+#------------------------------------------------------------------------------
+for x in (2.7, 7.2):
+    tap(x, RAIL_P, False)
+    tap(x, RAIL_N, True)
+rect("Metal1", 0, RAIL_P + 0.1, WIDTH, RAIL_P + 0.9)
+rect("Metal1", 0, RAIL_N + 0.1, WIDTH, RAIL_N + 0.9)
+rect("NWell", 0, ROW_P - 1.0, WIDTH, RAIL_P + 1.3)
+
+#------------------------------------------------------------------------------
+# Port labels
+#------------------------------------------------------------------------------
+label("Metal1", "vdda", 0.5, RAIL_P + 0.5)
+label("Metal1", "vssa", 0.5, RAIL_N + 0.5)
+label("Metal1", "in", gates["in"], OUTB_Y)
+label("Metal2", "outb", drains["outb"], OUTB_Y)
+label("Metal2", "out", drains["out"], OUTB_Y)
+
+os.makedirs("build/gds", exist_ok=True)
+layout.write("build/gds/level_down.gds")
+box = top.dbbox()
+print("level_down: %.2f x %.2f um, %.0f um2" % (box.width(), box.height(), box.width() * box.height()))
