@@ -148,6 +148,26 @@ Each note gives what was seen, its cause and the fix. The runs named are the blo
    PMOS devices with an odd ng set through a parameter returned nan in the power-down operating point at
    ss_cold. Literal sizes are used.
 
+3.15 Power-down nodes set by leakage alone
+   At fs the ``wake`` and ``power`` benches stopped in power-down with "Transient op failed, timestep too
+   small". Operating points of power-down found with 100 fS and 1 pS on every node (rshunt of 1e13 and
+   1e12 in scratch runs only) were compared node by node at the five corners. The nodes that moved by more
+   than 10 mV were the inner nodes of the PMOS replica stacks whose gates are clamped to vdda (sq1, sq2,
+   rp1, rp2, gq1, gq2, dgq, bs1, bs2, dbsq), the boost nodes dsg, dbgp and csr, the foot gbot of the vbg
+   chains and the stack of the vbpc sink below its foot switch. A clamp on sq2 alone mended fs and broke
+   ss_cold, so every one of these nodes now has a clamp to vdda on en, and the switch of the vbpc sink sits
+   at the top of its stack. The power-down operating point is then found at all five corners without a
+   shunt. The vbg chains (about 25 pS at ss_cold), cs, and xm and ym of fc_load (about 5 pS) keep their
+   path through devices at VGS = 0. Clamps on xm and ym doubled the power-down current of fc_load at
+   ff_hot (0.98 to 1.92 nA), so they were left out. ``pd`` at ff_hot went from 3.50 to 3.55 nA.
+
+3.16 Start-up of vqn at ff_hot on the drawn bias
+   The block bench of the drawn bias_mirror, loaded with the real next stages, gives 122 us at ff_hot
+   against the 102 us row, for the reason of 3.6. fc_load drives 2.5 nA through the reset of x into vqn
+   during init, which accounts for 1.2 mV, and the single boost diode xbrq does not track the
+   twelve-device replica there, which accounts for about 3 mV. A sweep of the xbrq width found 0.66u good
+   at ff_hot, but ss_cold left its band from 0.63u and tt from 0.66u. The row is out of reach and listed.
+
 4 Benches and simulation
 ------------------------
 
@@ -170,8 +190,8 @@ Each note gives what was seen, its cause and the fix. The runs named are the blo
 4.4 Sign-off reads no ddnwpsub in a listed cell
    The sign-off refused the kit's ddnwpsub inside bd_input and classab_out. The well diodes of the six
    input devices and of the pseudo-resistor now sit in the top wrapper ``buffer``, on the same nets,
-   and the two divider wells inside classab_out are their junction capacitance alone (``cparasitic``).
-   The pending list carries this as a tool row.
+   and the two divider wells inside classab_out were their junction capacitance alone (``cparasitic``)
+   until the block was drawn (6.7). The pending list carries this as a tool row.
 
 4.5 Operating point at ss_cold without a shunt
    With rshunt removed, ``op`` failed at ss_cold and in 7 of 30 mismatch samples at tt. Operating points
@@ -202,6 +222,44 @@ Each note gives what was seen, its cause and the fix. The runs named are the blo
    The shell's PDK pointed at another kit, so the IHP models did not load in plain ngspice runs.
    Block benches are run with PDK=ihp-sg13g2, which the Makefile sets.
 
+4.9 Well diodes start Newton's method forward-biased
+   The kit's ddnwpsub starts the first iteration of an operating point at its forward critical voltage,
+   about 0.8 V. That drove the input wells below vssa and the PSP devices to NaN at some corners and
+   ``cmr`` levels, and ngspice reported "trouble with xwell1.douter". With the off flag on each diode of
+   the wrapper's well junctions the search starts them at zero bias, which leaves the solution free. The
+   transient benches set it through ``benches/include/well_start.ctl``, and the loop benches when their
+   first search is refused (4.10).
+
+4.10 A second operating point of the loop
+   At ss_cold, and in ``noise`` at sf, the loop benches could settle on a second DC solution, in which sp
+   and sn rise to cs, the cascodes of fc_load are cut off and x is left to leakage. out then sat 55 to
+   60 mV from inp and ``ac`` printed a GBW of 100 kHz. A transient started from that point leaves it
+   within 40 us, and a wake-up from power-down reaches the follower state at every corner, so it is an
+   unstable equilibrium and not a state that the macro holds. ``ac``, ``noise`` and each level of ``cmr``
+   now refuse an operating point unless out is within 5 mV of inp and the injection devices keep more
+   than 25 mV of VSD, and search once more with the well diodes marked off. Nodesets near the follower
+   state did not help, because the release of the hints moved the search to the second point.
+
+4.11 Sparse solver at ss_cold
+   The ``noise`` bench must use the sparse solver, because ngspice runs no ``.noise`` with KLU. With its
+   default pivoting it found the second point of 4.10 at ss_cold, whatever the start. With pivrel = 1
+   every pivot is chosen by magnitude, and it finds the follower state at all five corners with the same
+   figures as before at tt. The same setting made KLU fail at ss_cold, so ``ac`` and ``cmr`` keep KLU
+   with the default pivoting.
+
+4.12 Block benches of the drawn blocks
+   The output stage's bench first held x with an unbounded loop (x = vqn + R i), whose operating point put
+   x near -5.6 V, where the gate current of MNO balanced MPO. The loop is now held within 0.1 V of vqn.
+   The summing load's bench first held x with an MNO-size diode at 7 iref, 25 mV below the buffer's level
+   at ff_hot, and now takes x from the vqn replica, within 1.5 mV of ``ac`` at every corner. The skewed
+   corners have no diode library of their own in the kit, so ``scripts/block_corner.py`` takes the
+   typical diodes at sf and fs, as the sign-off does.
+
+4.13 The main command on a fresh clone
+   ``make typical`` stopped on a fresh clone, because its rule built the sequencer but not the layout that
+   the configuration names. Every make target now builds what it reads, and ``make typical`` was run on a
+   fresh clone.
+
 5 Model and logic
 -----------------
 
@@ -230,3 +288,57 @@ Each note gives what was seen, its cause and the fix. The runs named are the blo
 5.5 A constraint that named no port passed
    In a copy with a misspelt port in the SDC, OpenSTA only warned (STA-0366) and the slacks were still
    printed. ``flow/run_flow.sh`` now fails on any warning or error in a timing session.
+
+
+5.6 Netlist probes by instance name
+   The fit found the Miller capacitor by its name xcc and took the narrowest input device as the unit.
+   In the extraction the capacitor is X1, and MP1 is two half units, so the fit would have failed or read
+   half of gmb1. It now finds the cap_cmim between x and out by its nets, and takes gmb1 as a third of the
+   dp side (MP1 and MP3).
+
+6 Layout
+--------
+
+6.1 Two KLayout runs raced in the kit's PCell library
+   A planted fault's build stopped with a ``FileNotFoundError`` for ``via_stack_code_pre.py`` in the
+   system temporary directory, because the kit's PCell library writes each pre-processed module there
+   under a fixed name and deletes it after the import. Every KLayout run of the Makefile now has a
+   directory of its own through ``TMPDIR``. Two ``make layout`` runs started together in two clones both
+   built the five cells.
+
+6.2 A failed table check passed
+   Under ``klayout -zz`` a script that ends with ``raise SystemExit("text")`` exits with status 0 and
+   prints nothing, so a size that differed from the schematic stopped the script silently and left the
+   old GDS. Every layout script writes its message to stderr and exits with status 1, which was checked
+   with a changed size and a row out of centre.
+
+6.3 One input pair off the row's centre
+   MP1 and MP2 were single units side by side, a unit pitch apart. Each is now two half units, each in
+   its own n-well, in the order MP1, MP2, MP2, MP1 at the centre of the row, so that all three pairs share
+   one centroid. The script checks every pair's centroid against the row's centre.
+
+6.4 Minimum areas in the bias
+   Unconnected chain pads and small via landings were under the 0.09 um2 of Metal1, and one single-pin
+   Metal2 track was under its 0.144 um2. The pads are larger and every track has a least length.
+
+6.5 vqg kicked by the wiring of init
+   On the first drawn bias the lines missed at ss_cold (121.9 us for vqg), because 4.3 fF of wiring from
+   init to vqg, mostly long pin wires beside tall arrays, kicked vqg by 3 mV as init fell, and the tie
+   xgt recovers over milliseconds with about 0.2 V of gate drive there. The control tracks now sit at the
+   top of each channel behind a vssa track, which leaves 1.1 fF and a kick of 0.3 mV (vqg at 29.8 us).
+
+6.6 Output stage rules
+   The last tap of the vdda rail stuck out of its well (NW.d, NW.e), and the vias of XMGN and XMGP on the
+   vqg and gp tracks overlapped (V1.a). The tap count keeps 0.5 um inside the well, and XMGN sits at the
+   same x as XMGP so that the vias coincide.
+
+6.7 Capacitors that the layout cannot have
+   The junctions of the two divider wells in classab_out stood in the schematic as cparasitic loads. LVS
+   refuses them as ideal elements, and the extraction carries no well junction, so they were removed.
+   Both nodes move only in init, where the divider drives microamps.
+
+6.8 Output resistance of the summing load at ff_hot
+   The drawn fc_load gives 0.88 GOhm at x at ff_hot against 1.43, and 2.6 to 4.8 GOhm elsewhere. x sits at
+   0.222 V there, 13 mV below its window of 8 UT, so the NMOS cascode and the recycling sink share 7.5 UT
+   and neither is saturated. Other cascode sizes and vbnc moved by 30 mV gave at most 0.99 GOhm. About
+   26 mV more on x would meet the row, which is a change of the output stage's level. The row is listed.

@@ -71,3 +71,14 @@ xinit init init_b vddd vssa sg13g2_inv_1
 cwire_en en vssa 20f
 cwire_init init vssa 20f
 .ends reset_drive
+
+* Operating levels of en and init for DC, ac and noise analyses, and a wake-up from
+* power-down at t_on in a transient, as the sequencer gives it
+.subckt wake_drive en init vddd vssa
+ven_b en_b vssa dc 0 pwl(0 {vddd} {t_on} {vddd} {t_on+20n} 0)
+vinit_b init_b vssa dc {vddd} pwl(0 {vddd} {t_on} {vddd} {t_on+20n} 0 {t_on+t_init} 0 {t_on+t_init+20n} {vddd})
+xen en en_b vddd vssa sg13g2_inv_1
+xinit init init_b vddd vssa sg13g2_inv_1
+cwire_en en vssa 20f
+cwire_init init vssa 20f
+.ends wake_drive

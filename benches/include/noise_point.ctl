@@ -1,0 +1,23 @@
+* noise_point.ctl  input noise of the loop copy
+.control
+if $point_ok = 0
+  quit 1
+end
+
+* one decade from 10 Hz to 100 Hz, read at its ends, since meas does not read a noise analysis
+set plot_before = "$curplot"
+noise v(out) vin dec 10 10 100
+strcmp same_plot "$curplot" "$plot_before"
+if $same_plot = 0
+  echo "the noise analysis made no plot"
+  quit 1
+end
+setplot noise1
+let last = length(inoise_spectrum) - 1
+let vn_10hz_uv = 1e6 * inoise_spectrum[0]
+let vn_100hz_uv = 1e6 * inoise_spectrum[last]
+let f_last = frequency[last]
+echo "f_last_hz = $&f_last"
+echo "vn_100hz_uv = $&vn_100hz_uv"
+echo "vn_10hz_uv = $&vn_10hz_uv"
+.endc
