@@ -19,8 +19,9 @@ rin in_src inp 100k
 xdut vdda 0 inp inn out en init vddd buffer_loaded
 vtest inn out 0 ac 1
 
-* thermal voltage at the bench temperature
+* thermal voltage and temperature of the run
 but ut 0 v = 8.617333e-5 * (temper + 273.15)
+btemp temp_c 0 v = temper
 
 .control
 set well_buffers = ( xdut.xbuffer.xcore )
@@ -38,6 +39,8 @@ tran 1u 1m
 let last = length(time) - 1
 let wake_error_mv = 1e3 * (v(out)[last] - v(inp)[last])
 set wake_error = "$&wake_error_mv"
+let loop_temp_c = v(temp_c)[last]
+set loop_temp = "$&loop_temp_c"
 wrnodev wake_state.ic
 listing r > loop.cir
 set point_tag = ""

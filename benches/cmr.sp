@@ -17,6 +17,9 @@ rin in_src inp 100k
 xdut vdda 0 inp inn out en init vddd buffer_loaded
 vtest inn out 0 ac 1
 
+* temperature of the run, which each copy of the loop is given
+btemp temp_c 0 v = temper
+
 .control
 set well_buffers = ( xdut.xbuffer.xcore )
 .endc
@@ -47,6 +50,8 @@ foreach step 0 1 2 3 4
     let last = length(time) - 1
     let wake_error_mv = 1e3 * (v(out)[last] - v(inp)[last])
     set wake_error = "$&wake_error_mv"
+let loop_temp_c = v(temp_c)[last]
+set loop_temp = "$&loop_temp_c"
     wrnodev wake_state.ic
     listing r > loop.cir
     set point_tag = "_level$step"

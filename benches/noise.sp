@@ -14,6 +14,9 @@ xdrive en init vddd 0 wake_drive
 vin inp 0 {vdd/2} ac 1
 xdut vdda 0 inp out out en init vddd buffer_loaded
 
+* temperature of the run, which the copy of the loop is given
+btemp temp_c 0 v = temper
+
 .control
 set well_buffers = ( xdut.xbuffer.xcore )
 .endc
@@ -27,6 +30,8 @@ tran 1u 1m
 let last = length(time) - 1
 let wake_error_mv = 1e3 * (v(out)[last] - v(inp)[last])
 set wake_error = "$&wake_error_mv"
+let loop_temp_c = v(temp_c)[last]
+set loop_temp = "$&loop_temp_c"
 wrnodev wake_state.ic
 listing r > loop.cir
 set point_tag = ""

@@ -10,7 +10,8 @@ import klayout.lay as lay
 parser = argparse.ArgumentParser()
 parser.add_argument("gds")
 parser.add_argument("png")
-parser.add_argument("--size", nargs=2, type=int, default=(1600, 400), metavar=("WIDTH", "HEIGHT"))
+parser.add_argument("--size", nargs=2, type=int, metavar=("WIDTH", "HEIGHT"),
+                    help="image size in pixels (default: 1200 wide, height from the cell's aspect)")
 parser.add_argument("--source", help="what the caption names as the GDS's origin (default: its path)")
 arguments = parser.parse_args()
 
@@ -39,6 +40,10 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.max_hier()
 view.zoom_fit()
+if arguments.size is None:
+    # room below the cell for the caption
+    aspect = (box.height() + 4 * height_um / layout.dbu) / box.width()
+    arguments.size = (1200, max(200, min(1200, int(1200 * aspect * 1.1))))
 os.makedirs(os.path.dirname(arguments.png) or ".", exist_ok=True)
 view.save_image(arguments.png, *arguments.size)
 print("wrote %s" % arguments.png)

@@ -21,7 +21,7 @@ CONFIG = "signoff/buffer.toml"
 
 # ---- Parameter names and sources ----
 
-TRANSISTORS = "transistors, bd_input extracted"
+TRANSISTORS = "transistors, all five blocks extracted"
 ROWS = {
     "power_nw":                 ("Analog-supply power, enabled and settled", TRANSISTORS),
     "power_mismatch_nw":        ("Analog-supply power, 30 mismatch samples", TRANSISTORS),

@@ -20,7 +20,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-CORNERS = ("tt", "ss_cold", "ff_hot")
+CORNERS = ("tt", "ss_cold", "ff_hot", "sf", "fs")
 LEVELS = (("low", "0.1 V"), ("mid", "mid-rail"), ("high", "vdd - 0.1 V"))
 FIGURE_SIZE = (6.4, 4.0)
 DPI = 90
@@ -83,7 +83,7 @@ def plot_loop(run, out):
     for axis in (gain_axis, phase_axis):
         axis.grid(True, which="both", linewidth=0.3)
     gain_axis.set_title("Loop gain of the follower, 5 pF load")
-    caption(figure, run, "ac bench, bd_input extracted")
+    caption(figure, run, "ac bench, all blocks extracted")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(os.path.join(out, "loop_gain.png"), dpi=DPI)
     plt.close(figure)
@@ -128,7 +128,7 @@ def plot_wake(run, out):
     logic_axis.set_yticks([])
     logic_axis.set_xlabel("time from en_req (us)")
     analog_axis.set_title("First wake-up with the sequencer at tt")
-    caption(figure, run, "wake bench, bd_input extracted")
+    caption(figure, run, "wake bench, all blocks extracted")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(os.path.join(out, "wake.png"), dpi=DPI)
     plt.close(figure)
@@ -147,7 +147,7 @@ def plot_offset(run, out):
     axis.set_ylabel("samples")
     axis.set_title(f"Offset at tt, {len(offsets)} mismatch samples, sigma {offsets.std(ddof=1):.2f} mV")
     axis.grid(True, linewidth=0.3)
-    caption(figure, run, "offset bench, bd_input extracted")
+    caption(figure, run, "offset bench, all blocks extracted")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(os.path.join(out, "offset_histogram.png"), dpi=DPI)
     plt.close(figure)
@@ -166,7 +166,7 @@ def plot_pd(run, out):
     axis.set_ylabel("power-down current (nA)")
     axis.set_title(f"Power-down current at ff_hot by block, total {total:.2f} nA")
     axis.grid(True, axis="y", linewidth=0.3)
-    caption(figure, run, "pd bench, bd_input extracted")
+    caption(figure, run, "pd bench, all blocks extracted")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(os.path.join(out, "pd_current.png"), dpi=DPI)
     plt.close(figure)

@@ -5,6 +5,9 @@
 * saturated, which the unstable points with the cascodes of fc_load cut off are not.
 set point_ok = 0
 
+* The listing that the copy is made of holds no temperature, so the run's is set here.
+option temp = $loop_temp
+
 * the input level of the wake-up, where the deck altered it, since the copy holds the
 * source as it was written
 if $?loop_input
