@@ -44,7 +44,7 @@ signoff: rtl layout
 # ---- Drawn cells ----
 
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
-DRAWN          := $(filter-out plot_layout,$(notdir $(basename $(wildcard layout/*.py))))
+DRAWN          := $(filter-out plot_layout cell_tools,$(notdir $(basename $(wildcard layout/*.py))))
 GDS            := $(DRAWN:%=build/gds/%.gds)
 
 # The kit's PCell library writes its modules under fixed names in the temporary

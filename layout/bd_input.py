@@ -7,6 +7,9 @@ import sys
 
 import pya
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import cell_tools  # noqa: E402
+
 #------------------------------------------------------------------------------
 # Sizes, as in spice/bd_input.spice
 #------------------------------------------------------------------------------
@@ -76,11 +79,7 @@ LEVEL_A     = -14.4     # bottom of the top mirror level
 #------------------------------------------------------------------------------
 # Check the table against the schematic
 #------------------------------------------------------------------------------
-# klayout -zz ends with status 0 on SystemExit, so a failed check exits here.
-def fail(message):
-    sys.stderr.write("bd_input.py: %s\n" % message)
-    sys.exit(1)
-
+fail = cell_tools.failure("bd_input.py")
 
 with open("spice/bd_input.spice") as spice:
     for line in spice:
@@ -107,24 +106,10 @@ for name in INPUT_ROW[1:-1]:
 #------------------------------------------------------------------------------
 # Layout and helpers
 #------------------------------------------------------------------------------
-layout = pya.Layout()
-layout.technology_name = "sg13g2"
-layout.dbu = 0.001
-top = layout.create_cell("bd_input")
-
-LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0),
-          "Metal1.text": (8, 25), "Via1": (19, 0), "Metal2": (10, 0),
-          "Metal2.text": (10, 25), "pSD": (14, 0), "NWell": (31, 0)}
-LAYER = {name: layout.layer(*number) for name, number in LAYERS.items()}
+drawing = cell_tools.Cell("bd_input")
+layout, top = drawing.layout, drawing.top
+rect, label, contacts, tap = drawing.rect, drawing.label, drawing.contacts, drawing.tap
 spans = {}
-
-
-def rect(layer, x1, y1, x2, y2):
-    top.shapes(LAYER[layer]).insert(pya.DBox(x1, y1, x2, y2))
-
-
-def label(layer, text, x, y):
-    top.shapes(LAYER[layer + ".text"]).insert(pya.DText(text, pya.DTrans(x, y)))
 
 
 def wire(x, y1, y2):
@@ -142,25 +127,6 @@ def via(x, y, track):
 def drop(x, y_from, net, channel):
     wire(x, TRACKS[channel][net], y_from)
     via(x, TRACKS[channel][net], (channel, net))
-
-
-def contacts(x1, y1, x2, y2):
-    columns = int((x2 - x1 + 0.18) / 0.34 + 1e-6)
-    rows = int((y2 - y1 + 0.18) / 0.34 + 1e-6)
-    x0 = (x1 + x2 - columns * 0.34 + 0.18) / 2
-    y0 = (y1 + y2 - rows * 0.34 + 0.18) / 2
-    for i in range(columns):
-        for j in range(rows):
-            x, y = x0 + 0.34 * i, y0 + 0.34 * j
-            rect("Cont", x, y, x + 0.16, y + 0.16)
-
-
-def tap(x, y, substrate):
-    rect("Activ", x, y, x + 1.0, y + 1.0)
-    contacts(x + 0.2, y + 0.2, x + 0.8, y + 0.8)
-    rect("Metal1", x + 0.1, y + 0.1, x + 0.9, y + 0.9)
-    if substrate:
-        rect("pSD", x - 0.1, y - 0.1, x + 1.1, y + 1.1)
 
 
 def gate_head(x, y, fingers):

@@ -7,6 +7,9 @@ import sys
 
 import pya
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import cell_tools  # noqa: E402
+
 #------------------------------------------------------------------------------
 # Sizes and nets, as in spice/classab_out.spice
 #------------------------------------------------------------------------------
@@ -66,12 +69,7 @@ BRIDGE_Y    = 10.0            # bottom of the TopVia1 tab from Cc to Cq
 #------------------------------------------------------------------------------
 # Check the table against the schematic
 #------------------------------------------------------------------------------
-# klayout -zz ends quietly with status 0 on SystemExit with a message, so a
-# difference is written to stderr and ends the run with status 1.
-def fail(message):
-    sys.stderr.write("classab_out.py: %s\n" % message)
-    sys.exit(1)
-
+fail = cell_tools.failure("classab_out.py")
 
 drawn = {}
 with open("spice/classab_out.spice") as spice:
@@ -96,26 +94,10 @@ for name in drawn:
 #------------------------------------------------------------------------------
 # Layout and helpers
 #------------------------------------------------------------------------------
-layout = pya.Layout()
-layout.technology_name = "sg13g2"
-layout.dbu = 0.001
-top = layout.create_cell("classab_out")
-
-LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0),
-          "Metal1.text": (8, 25), "Via1": (19, 0), "Metal2": (10, 0),
-          "Metal2.text": (10, 25), "pSD": (14, 0), "NWell": (31, 0),
-          "ThickGateOx": (44, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
-          "TopMetal1": (126, 0)}
-LAYER = {name: layout.layer(*number) for name, number in LAYERS.items()}
+drawing = cell_tools.Cell("classab_out")
+layout, top = drawing.layout, drawing.top
+rect, label, contacts, tap = drawing.rect, drawing.label, drawing.contacts, drawing.tap
 spans = {}
-
-
-def rect(layer, x1, y1, x2, y2):
-    top.shapes(LAYER[layer]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def label(layer, text, x, y):
-    top.shapes(LAYER[layer + ".text"]).insert(pya.DText(text, pya.DTrans(x, y)))
 
 
 def wire(x, y1, y2):
@@ -132,25 +114,6 @@ def drop(x, y_from, net):
     spans[net] = [min(spans[net][0], x), max(spans[net][1], x)]
 
 
-def contacts(x1, y1, x2, y2):
-    columns = int((x2 - x1 + 0.18) / 0.34 + 1e-6)
-    rows = int((y2 - y1 + 0.18) / 0.34 + 1e-6)
-    x0 = (x1 + x2 - columns * 0.34 + 0.18) / 2
-    y0 = (y1 + y2 - rows * 0.34 + 0.18) / 2
-    for i in range(columns):
-        for j in range(rows):
-            x, y = x0 + 0.34 * i, y0 + 0.34 * j
-            rect("Cont", x, y, x + 0.16, y + 0.16)
-
-
-def tap(x, y, substrate):
-    rect("Activ", x, y, x + 1.0, y + 1.0)
-    contacts(x + 0.2, y + 0.2, x + 0.8, y + 0.8)
-    rect("Metal1", x + 0.1, y + 0.1, x + 0.9, y + 0.9)
-    if substrate:
-        rect("pSD", x - 0.1, y - 0.1, x + 1.1, y + 1.1)
-
-
 def pcell(name, params):
     return layout.create_cell(name, "SG13_dev", params)
 
@@ -162,7 +125,7 @@ def place(cell, x, y):
 def boxes(cell, layer):
     # distinct shapes of one layer of a PCell, left to right
     found = {}
-    for shape in cell.each_shape(cell.layout().layer(*LAYERS[layer])):
+    for shape in cell.each_shape(cell.layout().layer(*cell_tools.LAYERS[layer])):
         box = shape.dbbox()
         found[round(box.left, 3)] = box
     return [found[key] for key in sorted(found)]

@@ -2,10 +2,12 @@
 # fc_load.py  drawn folded-cascode summing load
 #------------------------------------------------------------------------------
 import os
-import re
 import sys
 
 import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import cell_tools  # noqa: E402
 
 #------------------------------------------------------------------------------
 # Sizes, as in spice/fc_load.spice
@@ -47,26 +49,9 @@ TRACKS = {"vdda": -3.0, "xm": -3.8, "ym": -4.6, "vbpc": ROW_B + 5.4, "y": ROW_B 
 #------------------------------------------------------------------------------
 # Check the table against the schematic
 #------------------------------------------------------------------------------
-# KLayout ends a script quietly with status 0 on SystemExit with a message, so a
-# mismatch is written out and ends the run with status 1.
-def fail(text):
-    sys.stderr.write("fc_load.py: %s\n" % text)
-    sys.exit(1)
+fail = cell_tools.failure("fc_load.py")
 
-
-found = set()
-with open("spice/fc_load.spice") as spice:
-    for line in spice:
-        fields = line.split("$")[0].split()
-        if len(fields) < 6 or not fields[5].startswith("sg13_"):
-            continue
-        values = dict(re.findall(r"(\w+)=(\S+)", line.split("$")[0]))
-        drawn = SIZES.get(fields[0])
-        if drawn is None or drawn != (fields[5], values["w"], values["l"], int(values.get("ng", 1))):
-            fail("%s differs from the table" % fields[0])
-        found.add(fields[0])
-if found != set(SIZES):
-    fail("%s not in the schematic" % ", ".join(sorted(set(SIZES) - found)))
+cell_tools.check_sizes("spice/fc_load.spice", SIZES, fail)
 for name in ("xmpm1", "xmpm2"):
     if (MIRROR_ROW.count(name) * float(HALF_UNIT["w"][:-1]) != float(SIZES[name][1][:-1])
             or HALF_UNIT["l"] != SIZES[name][2]):
@@ -75,24 +60,10 @@ for name in ("xmpm1", "xmpm2"):
 #------------------------------------------------------------------------------
 # Layout and helpers
 #------------------------------------------------------------------------------
-layout = pya.Layout()
-layout.technology_name = "sg13g2"
-layout.dbu = 0.001
-top = layout.create_cell("fc_load")
-
-LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0),
-          "Metal1.text": (8, 25), "Via1": (19, 0), "Metal2": (10, 0),
-          "Metal2.text": (10, 25), "pSD": (14, 0), "NWell": (31, 0), "ThickGateOx": (44, 0)}
-LAYER = {name: layout.layer(*number) for name, number in LAYERS.items()}
+drawing = cell_tools.Cell("fc_load")
+layout, top = drawing.layout, drawing.top
+rect, label, contacts, tap = drawing.rect, drawing.label, drawing.contacts, drawing.tap
 spans = {}
-
-
-def rect(layer, x1, y1, x2, y2):
-    top.shapes(LAYER[layer]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def label(layer, text, x, y):
-    top.shapes(LAYER[layer + ".text"]).insert(pya.DText(text, pya.DTrans(x, y)))
 
 
 def wire(x, y1, y2):
@@ -110,25 +81,6 @@ def via(x, y, track):
 def drop(x, y_from, net):
     wire(x, TRACKS[net], y_from)
     via(x, TRACKS[net], net)
-
-
-def contacts(x1, y1, x2, y2):
-    columns = int((x2 - x1 + 0.18) / 0.34 + 1e-6)
-    rows = int((y2 - y1 + 0.18) / 0.34 + 1e-6)
-    x0 = (x1 + x2 - columns * 0.34 + 0.18) / 2
-    y0 = (y1 + y2 - rows * 0.34 + 0.18) / 2
-    for i in range(columns):
-        for j in range(rows):
-            x, y = x0 + 0.34 * i, y0 + 0.34 * j
-            rect("Cont", x, y, x + 0.16, y + 0.16)
-
-
-def tap(x, y, substrate):
-    rect("Activ", x, y, x + 1.0, y + 1.0)
-    contacts(x + 0.2, y + 0.2, x + 0.8, y + 0.8)
-    rect("Metal1", x + 0.1, y + 0.1, x + 0.9, y + 0.9)
-    if substrate:
-        rect("pSD", x - 0.1, y - 0.1, x + 1.1, y + 1.1)
 
 
 def gate_tabs(x, y, length, pitch, fingers, up):

@@ -2,10 +2,12 @@
 # level_down.py  drawn down-level shifter
 #------------------------------------------------------------------------------
 import os
-import re
 import sys
 
 import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import cell_tools  # noqa: E402
 
 #------------------------------------------------------------------------------
 # Sizes, as in spice/level_down.spice
@@ -36,47 +38,16 @@ WIDTH    = 9.5
 #------------------------------------------------------------------------------
 # Check the table against the schematic
 #------------------------------------------------------------------------------
-# KLayout ends a script quietly with status 0 on SystemExit with a message, so a
-# mismatch is written out and ends the run with status 1.
-def fail(text):
-    sys.stderr.write("level_down.py: %s\n" % text)
-    sys.exit(1)
+fail = cell_tools.failure("level_down.py")
 
-
-found = set()
-with open("spice/level_down.spice") as spice:
-    for line in spice:
-        fields = line.split("$")[0].split()
-        if len(fields) < 6 or not fields[5].startswith("sg13_"):
-            continue
-        values = dict(re.findall(r"(\w+)=(\S+)", line.split("$")[0]))
-        drawn = SIZES.get(fields[0])
-        if drawn is None or drawn != (fields[5], values["w"], values["l"], int(values.get("ng", 1))):
-            fail("%s differs from the table" % fields[0])
-        found.add(fields[0])
-if found != set(SIZES):
-    fail("%s not in the schematic" % ", ".join(sorted(set(SIZES) - found)))
+cell_tools.check_sizes("spice/level_down.spice", SIZES, fail)
 
 #------------------------------------------------------------------------------
 # Layout and helpers
 #------------------------------------------------------------------------------
-layout = pya.Layout()
-layout.technology_name = "sg13g2"
-layout.dbu = 0.001
-top = layout.create_cell("level_down")
-
-LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0),
-          "Metal1.text": (8, 25), "Via1": (19, 0), "Metal2": (10, 0),
-          "Metal2.text": (10, 25), "pSD": (14, 0), "NWell": (31, 0), "ThickGateOx": (44, 0)}
-LAYER = {name: layout.layer(*number) for name, number in LAYERS.items()}
-
-
-def rect(layer, x1, y1, x2, y2):
-    top.shapes(LAYER[layer]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def label(layer, text, x, y):
-    top.shapes(LAYER[layer + ".text"]).insert(pya.DText(text, pya.DTrans(x, y)))
+drawing = cell_tools.Cell("level_down")
+layout, top = drawing.layout, drawing.top
+rect, label, contacts, tap = drawing.rect, drawing.label, drawing.contacts, drawing.tap
 
 
 def wire(layer, x, y1, y2):
@@ -87,25 +58,6 @@ def via(x, y):
     rect("Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
     rect("Metal1", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
     rect("Metal2", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
-
-
-def contacts(x1, y1, x2, y2):
-    columns = int((x2 - x1 + 0.18) / 0.34 + 1e-6)
-    rows = int((y2 - y1 + 0.18) / 0.34 + 1e-6)
-    x0 = (x1 + x2 - columns * 0.34 + 0.18) / 2
-    y0 = (y1 + y2 - rows * 0.34 + 0.18) / 2
-    for i in range(columns):
-        for j in range(rows):
-            x, y = x0 + 0.34 * i, y0 + 0.34 * j
-            rect("Cont", x, y, x + 0.16, y + 0.16)
-
-
-def tap(x, y, substrate):
-    rect("Activ", x, y, x + 1.0, y + 1.0)
-    contacts(x + 0.2, y + 0.2, x + 0.8, y + 0.8)
-    rect("Metal1", x + 0.1, y + 0.1, x + 0.9, y + 0.9)
-    if substrate:
-        rect("pSD", x - 0.1, y - 0.1, x + 1.1, y + 1.1)
 
 
 def gate_tab(x, y, length, up):
