@@ -9,7 +9,7 @@ Bulk-driven rail-to-rail buffer, IHP SG13G2
 -------------
 
 The buffer is a hard-macro unity-gain amplifier for the ECG path of a wearable chip. It runs from a 0.55 to
-0.65 V analog rail, draws 63.5 nW at 0.6 V and 27 C (section 4), drives 5 pF rail to rail, and wakes from
+0.65 V analog rail, draws 63.9 nW at 0.6 V and 27 C (section 4), drives 5 pF rail to rail, and wakes from
 power-down under a small sequencer in the 1.2 V domain, so that the front end can be duty-cycled between
 heartbeats.
 
@@ -18,7 +18,7 @@ currents of the outer pairs through cross-connected NMOS mirrors into a folded s
 transconductance is (3K + 2) gmb1, with gmb1 the bulk transconductance of a unit device and K = 2.5 the gain
 of each recycling mirror, so the weak bulk transconductance is raised about ninefold without added current. A
 class-AB output with a quasi-floating PMOS gate and a 2.25 pF Miller capacitor follows. Every block is a
-hand-written SPICE subcircuit on the kit's devices, and the input stage is drawn.
+hand-written SPICE subcircuit on the kit's devices, and every block is drawn from the kit's PCells (section 10).
 
 The block diagram below shows the five leaf cells under the wrapper ``buffer`` and the sequencer.
 
@@ -32,7 +32,7 @@ The block diagram below shows the five leaf cells under the wrapper ``buffer`` a
                                       |   iref --> bias_mirror --> vbp vbg vbnc vbpc vqp vqn vqr vqg
                                       |
                                       |   inp, inn --> bd_input --sp,sn--> fc_load --x--> classab_out --> out (5 pF)
-                                      |                (drawn core)                       ^   Cc (cmim)   |
+                                      |                                                   ^   Cc (cmim)   |
                                       |                                                   +---------------+
 
 2 Pins
@@ -109,9 +109,11 @@ The sequencer ``wake_seq`` (``rtl/wake_seq.sv``) sits in the 1.2 V domain and ha
 3 Operating conditions
 ----------------------
 
-The buffer is specified over the conditions below. The three sign-off corners combine them as tt (typical
-process, 0.6 V, 27 C, 5 nA), ss_cold (slow process, 0.55 V, 0 C, 4 nA, passives wcs) and ff_hot (fast process,
-0.65 V, 70 C, 6 nA, passives bcs). The crossings of these ranges are recorded in ``doc/crossings.rst``.
+The buffer is specified over the conditions below. The five sign-off corners combine them as tt (typical
+process, 0.6 V, 27 C, 5 nA), ss_cold (slow process, 0.55 V, 0 C, 4 nA, passives wcs), ff_hot (fast process,
+0.65 V, 70 C, 6 nA, passives bcs), and sf and fs (skewed processes at 0.6 V, 27 C and 5 nA), where the
+class-AB current and the power-down state rest on NMOS and PMOS moving apart. The crossings of these ranges
+are recorded in ``doc/crossings.rst``.
 
 .. list-table::
    :header-rows: 1
@@ -162,16 +164,17 @@ process, 0.6 V, 27 C, 5 nA), ss_cold (slow process, 0.55 V, 0 C, 4 nA, passives 
 ----------------------------
 
 The table below gives every row of the specification and the project's own rows with the figures of one
-``signoff run signoff/buffer.toml``, the CI run of commit 992e9d7. Least and greatest are over the three
-corners, or over 30 mismatch samples where the row says so, and the typical figure is the one at tt. The
-transistor rows simulate ``bd_input`` extracted from its layout (capacitance only) and the other four blocks
-as schematics with estimated wire loads. The sequencer's rows come from Icarus and from the routed layout of
-the stock flow. Rows marked stretch gate nothing, and a row marked missed stands in ``signoff/pending`` with
-its reason.
+``signoff run signoff/buffer.toml``, the sign-off run of commit 469d7e6. Least and greatest are over the five corners, or
+over 30 mismatch samples where the row says so, and the typical figure is the one at tt. The transistor rows
+simulate all five blocks extracted from their layouts (capacitance only). The wires between the blocks are
+still estimated loads in ``buffer_core``, and the well junctions of the inputs and the pseudo-resistor stand
+in the wrapper, because the extraction carries none. The sequencer's rows come from Icarus and from the routed
+layout of the stock flow. Rows marked stretch gate nothing, and a row marked missed stands in
+``signoff/pending`` with its reason.
 
 .. include:: datasheet_table.rst
 
-The loop gain and phase at the three corners are plotted below, from the ``ac`` bench of the same run.
+The loop gain and phase at the five corners are plotted below, from the ``ac`` bench of the same run.
 
 .. image:: plots/loop_gain.png
 
@@ -215,11 +218,12 @@ below, from the ``wake`` bench of the same run.
 
 .. image:: plots/wake.png
 
-In the ``wake`` bench of the same run, every bias line is within 1 % of its settled level at least 48.9 us
-before ``init`` falls at tt and ss_cold, and 0 us before it at ff_hot. There ``vqn`` sits about 1.6 % above
-its settled level while ``init`` holds ``x`` (read from the bench's waveforms when the row was first missed),
-so it enters its band only as ``init`` falls. This row of the project's own is missed there and stands in
-``signoff/pending``, and the output still settles before ``ready``.
+In the ``wake`` bench of the same run, every bias line is within 1 % of its settled level at least 59.6 us
+before ``init`` falls at tt, sf and fs, but not at ss_cold and ff_hot. At ff_hot ``vqn`` sits about 1.6 %
+above its settled level while ``init`` holds ``x``, so it enters its band only as ``init`` falls. At ss_cold
+``vqr``, a line of 45 mV with a band of 0.45 mV, is within its band through ``init`` but is kicked out of it
+by the edge of ``init`` and returns 0.1 us later. This row of the project's own stands in
+``signoff/pending``, and the output still settles before ``ready`` at every corner.
 
 6 Power-down
 ------------
@@ -267,74 +271,97 @@ model and writes the card ``buffer_model.spice`` into its run folder. A top-leve
 ``pre_osdi buffer.osdi`` and includes that card, which defines ``buffer`` on the model.
 
 The table below compares the model with the transistors in the loop of the ``ac`` bench, from the ``model``
-bench of the CI run of commit 992e9d7. The transistor figures are those of ``bd_input`` extracted and the
-other blocks as schematics.
+bench of the sign-off run of commit 469d7e6. The transistor figures are those of the five blocks extracted.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 35 13 13 13 13 13
 
    * - Figure
      - tt
      - ss_cold
      - ff_hot
+     - sf
+     - fs
    * - GBW, model / transistors (kHz)
-     - 7.47 / 7.53
-     - 6.13 / 6.17
-     - 8.25 / 8.28
+     - 7.47 / 7.52
+     - 6.12 / 6.16
+     - 8.25 / 8.26
+     - 7.51 / 7.56
+     - 7.41 / 7.45
    * - GBW error of the model (%)
-     - 0.78
-     - 0.72
-     - 0.26
+     - 0.62
+     - 0.58
+     - 0.08
+     - 0.62
+     - 0.61
    * - DC loop gain, model / transistors (dB)
-     - 84.3 / 83.8
-     - 88.8 / 88.5
-     - 73.1 / 72.8
+     - 84.6 / 84.1
+     - 88.9 / 88.6
+     - 73.5 / 73.3
+     - 84.8 / 84.5
+     - 83.8 / 83.3
    * - Phase margin, model / transistors (deg)
-     - 60.1 / 60.3
-     - 61.7 / 62.0
-     - 61.3 / 61.6
+     - 59.8 / 60.3
+     - 61.4 / 61.9
+     - 61.0 / 61.6
+     - 59.9 / 60.4
+     - 60.0 / 60.4
    * - Supply current, model / transistors (nA)
-     - 105.7 / 105.7
-     - 78.5 / 78.5
-     - 148.4 / 148.1
+     - 106.3 / 106.2
+     - 78.7 / 78.7
+     - 149.3 / 149.0
+     - 107.5 / 107.4
+     - 105.9 / 105.8
    * - Slew rate of the model, 10 to 90 % of a 0.1 V to vdda - 0.1 V step (V/ms)
-     - 10.1
-     - 7.25
-     - 12.4
+     - 10.2
+     - 7.26
+     - 12.5
+     - 10.2
+     - 10.0
 
 The first stage's Gm is taken three ways in the same bench, and the fit refuses a spread above 5 %. The
-expression (3K + 2) gmb1 uses the simulated gmb1 of one input device and the mirror gain K measured with a
+expression (3K + 2) gmb1 uses the simulated gmb1 of one unit, a third of the dp side (MP1 and MP3), and the mirror gain K measured with a
 1 mV step. The ``.ac`` figure is the short-circuit current into a held ``x``. The ``.noise`` figure is the
 output current noise that a 10 MOhm resistor in series with the input makes, over that resistor's own noise
 voltage. The table below gives the three figures from the same run.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 35 13 13 13 13 13
 
    * - Gm of the first stage (nS)
      - tt
      - ss_cold
      - ff_hot
+     - sf
+     - fs
    * - From the expression
-     - 117.0
-     - 103.9
-     - 122.1
+     - 117.5
+     - 104.2
+     - 122.8
+     - 118.4
+     - 116.4
    * - From ``.ac``
-     - 116.8
-     - 104.1
-     - 117.2
-   * - From ``.noise``
-     - 116.8
-     - 104.1
      - 117.0
+     - 104.2
+     - 117.3
+     - 117.7
+     - 115.8
+   * - From ``.noise``
+     - 116.9
+     - 104.2
+     - 117.1
+     - 117.7
+     - 115.8
    * - Spread (%)
-     - 0.23
-     - 0.15
-     - 4.33
+     - 0.51
+     - 0.04
+     - 4.79
+     - 0.61
+     - 0.49
 
-At ff_hot the expression reads 4.3 % high, because the recycling sinks sit near 4 UT and take part of the
+At ff_hot the expression reads 4.8 % high, because the recycling sinks sit near 4 UT and take part of the
 signal current, which the expression counts in full. Long runs of the model (an ECG-like input of 5 s, a DC
 sweep and a slow sine) are made by ``make records`` outside CI and recorded in ``doc/records.rst``. The model
 is linear apart from its slew and output limits, so those records show the model's behaviour and the
@@ -348,8 +375,8 @@ The sequencer is synthesised from ``rtl/wake_seq.sv`` and taken through the kit'
 32.768 kHz clock as its constraint. Its self-checking testbench ``tb/wake_seq_tb.sv`` runs in Icarus around a
 reference model of the sequence. It sweeps the request across the clock period, sends pulses shorter than a
 cycle, drops the request in every state, wakes back to back and resets in each state, and it fails on any
-unknown output after reset. Both are benches of the sign-off, and the table below gives their figures from the
-CI run of commit 992e9d7.
+unknown output after reset. Both are benches of the sign-off, and the table below gives their figures from
+the sign-off run of commit 469d7e6.
 
 .. list-table::
    :header-rows: 1
@@ -381,14 +408,65 @@ block is shown below.
 
 .. image:: plots/wake_seq_routed.png
 
-10 Drawn core
--------------
+10 Layout
+---------
 
-The input core ``bd_input`` is drawn by ``layout/bd_input.py`` from the kit's PCells. Each bulk-driven PMOS
-unit sits in its own n-well, the three pairs are placed in common centroid with a dummy at each end, and the
-NMOS recycling mirrors are interleaved in common centroid. In the CI run of commit 992e9d7,
-``signoff run signoff/bd_input.toml`` passes the kit's DRC deck and LVS, and the extracted core's
-transconductance is 120.5 nS at tt, 108.9 nS at ss_cold and 116.7 nS at ff_hot against a limit of at least
-70 nS. The layout is shown below.
+Every block is drawn by its own short KLayout script in ``layout/`` from the kit's PCells, with its sizes in
+one table that the script checks against the schematic, and with no general router. Each block has a
+configuration of kind analog in ``signoff/`` that runs the kit's DRC deck, LVS, the extraction (capacitance
+only) and one row on the block alone at the five corners, from a bench that loads the block with its next
+stage. The table below gives each block's size and row, from ``signoff run`` on its configuration at commit
+469d7e6. ``level_down`` is one cell that the macro uses twice.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 18 36 32
+
+   * - Block
+     - Size
+     - Row (extracted)
+     - Figure, least to greatest over the corners
+   * - ``bd_input``
+     - 232.5 x 40.2 um, 9334 um2
+     - transconductance into held summing nodes, at least 70 nS
+     - 109.0 nS (ss_cold) to 120.9 nS (fs)
+   * - ``fc_load``
+     - 70.7 x 35.1 um, 2481 um2
+     - output resistance at ``x``, at least 1.43 GOhm
+     - 0.88 GOhm (ff_hot, missed) to 4.76 GOhm (ss_cold)
+   * - ``classab_out``
+     - 64.6 x 39.9 um, 2578 um2
+     - output stage transconductance at 40 kHz, at least 1.26 uS
+     - 1.44 uS (ss_cold) to 1.63 uS (ff_hot)
+   * - ``bias_mirror``
+     - 181.0 x 128.6 um, 23276 um2
+     - start-up of the slowest line from ``en``, at most 102 us
+     - 61.5 us (sf) to 122.1 us (ff_hot, missed)
+   * - ``level_down``
+     - 9.5 x 8.5 um, 81 um2
+     - power-down leakage at ff_hot, at most 0.5 nA
+     - 0.30 nA
+
+Every block passes DRC and LVS. The two missed rows stand in ``signoff/pending`` with their reasons: at ff_hot
+``x`` sits 13 mV below its window, so the summing load's cascode and the recycling sink under it are not
+saturated, and ``vqn`` sits 1.6 % above its settled level through ``init``. The project's own check of LU.b
+and the wide-line spacing (``scripts/kit_rules.py``) passes on every block.
+
+The input stage ``bd_input`` places each bulk-driven PMOS unit in its own n-well, in one row with a dummy at
+each end. MP1 and MP2 are drawn as two half units each, so that all three pairs share the centre of the row,
+and the NMOS recycling mirrors are interleaved in common centroid. ``fc_load`` draws its PMOS mirror as half
+units in common centroid between dummies, and each cascode pair side by side in one orientation.
+``classab_out`` places Cc and Cq over its transistor rows, with Cq's bottom plate on ``x``, and its two
+divider diodes each in its own n-well side by side. ``bias_mirror`` draws every series stack as one chain,
+interleaves the current units of each line, and keeps the replicas of the output pair on its bottom edge,
+which will face ``classab_out``. The drawn blocks are shown below.
 
 .. image:: plots/bd_input_layout.png
+
+.. image:: plots/fc_load_layout.png
+
+.. image:: plots/classab_out_layout.png
+
+.. image:: plots/bias_mirror_layout.png
+
+.. image:: plots/level_down_layout.png

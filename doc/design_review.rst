@@ -205,3 +205,66 @@ the other blocks as schematics, unless another bench is named.
      - medium
      - Both ends of every boost copy switched by the 1.2 V init.
      - ``wake`` prints each line's start-up margin; the remaining step of vqn is listed (R13).
+
+4 Review of the corners, the drawn core, the model and the datasheet
+---------------------------------------------------------------------
+
+The tree with the input core drawn, the model and the datasheet was measured on a clean clone with an empty HOME.
+The findings below came from those runs. Results are from ``signoff run`` on each configuration at commit
+469d7e6, with all five blocks extracted, unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and result
+   * - R23
+     - Two KLayout runs at once race for the kit's pre-processed PCell modules in the system temporary
+       directory, so the build of a planted fault stopped with ``FileNotFoundError`` and the sign-off failed.
+     - high
+     - Every KLayout run of the Makefile gets a temporary directory of its own through ``TMPDIR``.
+     - Two ``make layout`` runs started together in two fresh clones both built the five cells. The sign-off
+       builds its four layout faults side by side and catches all four.
+   * - R24
+     - ``make typical`` stopped on a fresh clone, because it built the sequencer and not the layout that the
+       configuration names.
+     - medium
+     - Every make target builds what it reads.
+     - ``make typical`` on a fresh clone with an empty HOME, and ``.ci/run`` on a clean clone.
+   * - R25
+     - At fs the power-down operating point was not found (``wake`` and ``power`` stopped). Nodes between off
+       devices were set by leakage alone, and the kit's well diodes start Newton's method forward-biased.
+     - high
+     - A clamp to vdda on en for every inner node of the PMOS replica stacks and boost copies, the switch of the
+       vbpc sink at the top of its stack, the well diodes started at zero bias in the benches, and the loop
+       benches' operating point searched from a wake-up's state (``doc/failures.rst``, 3.15 and 4.9 to 4.11).
+       sf and fs are locked corners.
+     - Every bench gives its figures at all five corners, and ``ac`` in all 30 mismatch samples: phase margin
+       58.1 deg at worst, gain 73.3 to 88.6 dB, GBW 6.16 to 8.26 kHz. ``pd`` at ff_hot: 3.52 nA.
+   * - R26
+     - Every row read "met on the schematic", because four of the five blocks were schematics.
+     - high
+     - ``fc_load``, ``classab_out``, ``bias_mirror`` and ``level_down`` drawn, each with a configuration of its
+       own, and the kit inverter that drives en and init in the benches taken from the kit's layout.
+     - The sign-off table reads "met" (extracted) for every transistor row. DRC and LVS pass on all five blocks.
+       The rows of ``fc_load`` (0.88 GOhm against 1.43 at ff_hot) and ``bias_mirror`` (122 us against 102 at
+       ff_hot) are listed in ``signoff/pending``.
+   * - R27
+     - The project's row ``startup_margin_us`` missed at ff_hot after four attempts and carried no
+       ``out_of_reach``.
+     - low
+     - ``out_of_reach`` beside the row in ``signoff/buffer.toml``, with the four attempts recorded in
+       ``signoff/attempts/``. The row stays printed as unmet.
+     - The sign-off table lists it as missed and open. With the blocks extracted it also misses at ss_cold by
+       0.1 us, where the edge of init kicks vqr out of its 0.45 mV band; that cause has no recorded attempt yet.
+   * - R28
+     - MP1 and MP2 were single units side by side, a unit pitch apart, so their centroids differed.
+     - medium
+     - MP1 and MP2 drawn as two half units each, in the order MP1, MP2, MP2, MP1 at the centre of the row, each
+       in its own n-well.
+     - The layout script fails unless every pair is centred on the row (checked with a row out of centre).
+       ``offset``: sigma 2.72 mV over 30 samples at tt, against 3.06 mV before.

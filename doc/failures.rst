@@ -226,26 +226,28 @@ Each note gives what was seen, its cause and the fix. The runs named are the blo
    The kit's ddnwpsub starts the first iteration of an operating point at its forward critical voltage,
    about 0.8 V. That drove the input wells below vssa and the PSP devices to NaN at some corners and
    ``cmr`` levels, and ngspice reported "trouble with xwell1.douter". With the off flag on each diode of
-   the wrapper's well junctions the search starts them at zero bias, which leaves the solution free. The
-   transient benches set it through ``benches/include/well_start.ctl``, and the loop benches when their
-   first search is refused (4.10).
+   the wrapper's well junctions the search starts them at zero bias, which leaves the solution free. Every
+   bench sets it before its first analysis through ``benches/include/well_start.ctl``.
 
-4.10 A second operating point of the loop
-   At ss_cold, and in ``noise`` at sf, the loop benches could settle on a second DC solution, in which sp
-   and sn rise to cs, the cascodes of fc_load are cut off and x is left to leakage. out then sat 55 to
-   60 mV from inp and ``ac`` printed a GBW of 100 kHz. A transient started from that point leaves it
-   within 40 us, and a wake-up from power-down reaches the follower state at every corner, so it is an
-   unstable equilibrium and not a state that the macro holds. ``ac``, ``noise`` and each level of ``cmr``
-   now refuse an operating point unless out is within 5 mV of inp and the injection devices keep more
-   than 25 mV of VSD, and search once more with the well diodes marked off. Nodesets near the follower
-   state did not help, because the release of the hints moved the search to the second point.
+4.10 Unstable operating points of the loop
+   At ss_cold, and in ``noise`` at sf and fs, the loop benches could settle on a second DC solution, in which
+   sp and sn rise to cs, the cascodes of fc_load are cut off and x is left to leakage. out then sat 10 to
+   60 mV from inp and ``ac`` printed a GBW of 100 kHz. With all blocks extracted, 7 of 30 mismatch samples of
+   ``ac`` found no operating point or such a point. A transient started from that point leaves it within
+   40 us, and a wake-up from power-down reaches the follower state at every corner and sample, so these are
+   unstable equilibria and not states that the macro holds. Retries with the well diodes marked off, KLU,
+   ``pivrel = 1`` and nodesets of a few inner nodes each mended some cases and broke others. The loop benches
+   now wake the buffer from power-down first, write the node voltages that the wake-up reaches, and search the
+   operating point of an expanded copy of the same circuit (the same mismatch sample) with those voltages as
+   nodesets (``benches/include/loop_point.sh``). The point is taken only if out lies within 5 mV of where the
+   wake-up left it and the injection devices keep more than 25 mV of VSD. Every corner, crossing and sample
+   then gives its figures.
 
-4.11 Sparse solver at ss_cold
-   The ``noise`` bench must use the sparse solver, because ngspice runs no ``.noise`` with KLU. With its
-   default pivoting it found the second point of 4.10 at ss_cold, whatever the start. With pivrel = 1
-   every pivot is chosen by magnitude, and it finds the follower state at all five corners with the same
-   figures as before at tt. The same setting made KLU fail at ss_cold, so ``ac`` and ``cmr`` keep KLU
-   with the default pivoting.
+4.11 The copy of the loop ran at 27 C
+   The expanded listing that the copy is made of holds no temperature, so the first runs of 4.10 made every
+   small-signal figure at 27 C. It showed in ``make crossings``, where 0 C and 70 C gave the same figures. The
+   deck now passes the temperature of its run to the copy, and the sign-off log shows each analysis at the
+   corner's temperature.
 
 4.12 Block benches of the drawn blocks
    The output stage's bench first held x with an unbounded loop (x = vqn + R i), whose operating point put

@@ -1,13 +1,14 @@
 # Bulk-driven rail-to-rail buffer on IHP SG13G2
 
 A hard-macro unity-gain buffer for the ECG path of a wearable chip, for a 0.55 to 0.65 V analog rail. At 0.6 V
-and 27 C it draws 63.5 nW and wakes from power-down with its output settled within 330 us and ready at 366 us,
+and 27 C it draws 63.9 nW and wakes from power-down with its output settled within 330 us and ready at 366 us,
 under a small sequencer in the 1.2 V domain, so that the front end can be duty-cycled between heartbeats
-(figures of the CI run, transistors with the input stage extracted). Its input stage drives sg13_lv PMOS pairs
-at their n-wells, split 1:2:2, and recycles their scaled currents through cross-connected NMOS mirrors into a
-folded cascode, which raises the weak bulk transconductance without added current. A class-AB output with a
-quasi-floating PMOS gate drives 5 pF. Every block is a hand-written SPICE subcircuit on the kit's devices, and
-the input stage is drawn.
+(figures of the sign-off run of commit 469d7e6, transistors with all five blocks extracted). Its input stage
+drives sg13_lv PMOS pairs at their n-wells, split 1:2:2, and recycles their scaled currents through
+cross-connected NMOS mirrors into a folded cascode, which raises the weak bulk transconductance without added
+current. A class-AB output with a quasi-floating PMOS gate drives 5 pF. Every block is a hand-written SPICE
+subcircuit on the kit's devices, and every block is drawn from the kit's PCells and signed off on its own. The
+blocks are not yet assembled into one macro layout, so the wires between them are estimated loads.
 
 ## 1 Block diagram
 
@@ -22,16 +23,17 @@ The macro contains five leaf cells under the wrapper `buffer` (`spice/buffer.spi
                                    |   iref --> bias_mirror --> vbp vbg vbnc vbpc vqp vqn vqr vqg
                                    |
                                    |   inp, inn --> bd_input --sp,sn--> fc_load --x--> classab_out --> out (5 pF)
-                                   |                (drawn core)                       ^   Cc (cmim)   |
+                                   |                                                   ^   Cc (cmim)   |
                                    |                                                   +---------------+
 ```
 
 The first stage has Gm = (3K + 2) gmb1, with gmb1 the bulk transconductance of the unit input device at 2 nA
 and K the gain of each recycling mirror (derived in `spice/bd_input.spice`). The `model` bench takes it three
 ways at each corner, from the expression with the simulated gmb1 and K, from `.ac` and from `.noise`, and they
-agree within 0.3 % at tt (117.0, 116.8 and 116.8 nS, extracted core, CI run). Planting a swap of the two
-injection wells turns the expression into (3K - 2) gmb1, and the planted fault `swapped_injection_wells` then
-takes the loop's GBW to 3.62 kHz at ss_cold, below the 4 kHz limit (its fault run in the same CI run).
+agree within 0.6 % at tt (117.5, 117.0 and 116.9 nS, extracted, sign-off run of commit 469d7e6). Planting a
+swap of the two injection wells turns the expression into (3K - 2) gmb1, and the planted fault
+`swapped_injection_wells` then takes the loop's GBW to 3.63 kHz at ss_cold, below the 4 kHz limit (its fault
+run in the same sign-off run).
 
 The output's PMOS gate `gp` takes its DC level from `vqp` through a pseudo-resistor whose gate sits on `vqr`,
 one VSG of a wide PMOS replica below `vqp`. Its conductance therefore follows `iref` (0.45 nS at ss_cold, 2.5
@@ -45,16 +47,21 @@ capacitor on `en_a` or `en_ab` and then trimmed by its replica.
 The datasheet, `doc/datasheet.rst`, gives every row of the specification with its least, typical and greatest
 figure over the corners, the wake-up timing, the model's agreement with the transistors and the sequencer's
 figures, each from a named run. Its table and plots are written by `make datasheet` from the folder of a
-`signoff run`. All figures there come from the CI run, with `bd_input` extracted from its layout (capacitance
-only) and the other blocks as schematics with estimated wire loads.
+`signoff run`. All figures there come from the sign-off run of commit 469d7e6, with all five blocks extracted
+from their layouts (capacitance only).
 
-Every row of the specification is met at every corner. The open items are listed in `signoff/pending`: the
-project's own start-up row misses at ff_hot after four recorded attempts (the output still settles before
-`ready`), the two stretch rows of noise and input range miss at ff_hot, and one level of the input-range row
-finds no operating point at ss_cold. Every planted fault is caught: `swapped_injection_wells` and
+Every row of the specification is met at each of the five corners. The open items are listed in
+`signoff/pending`: the project's own start-up row misses at ff_hot (out of reach after four recorded attempts)
+and at ss_cold, where the edge of `init` kicks the 45 mV line `vqr` out of its 1 % band for 0.1 us; the rows of
+the drawn `fc_load` and `bias_mirror` miss at ff_hot; the two stretch rows of noise and input range miss at
+ff_hot. The output settles before `ready` at every corner. Every planted fault is caught: `swapped_injection_wells` and
 `inverted_recycling_ratio` in the circuit's transistor rows, `miller_cap_long_side` (the Miller capacitor drawn
 ten times too long) in the model's GBW, `swapped_injection_taps` in the layout's LVS and `ready_early` in the
 sequencer's testbench.
+
+The loop benches (`ac`, `noise`, `cmr`) wake the buffer from power-down first, and search their operating point
+from the state that the wake-up reaches, because a search from the simulator's default start settled on
+unstable points at some corners and mismatch samples (`doc/failures.rst`, 4.10).
 
 ## 3 Use
 
@@ -69,15 +76,16 @@ make typical
 ```
 
 and the tests (the measurement scripts' tests, `signoff run` on every configuration in `signoff/`, then the
-kit rule script on the drawn core) run with
+kit rule script on every drawn block) run with
 
 ```
 make test
 ```
 
 `make records` runs the long records of the model (`doc/records.rst`), `make datasheet RUN=DIR` redraws the
-datasheet's table and plots from the folder of a sign-off run, `make layout` writes the core's GDS under
-`build/gds/`, `make layout-png` redraws `doc/plots/bd_input_layout.png`,
+datasheet's table and plots from the folder of a sign-off run, `make layout` writes the GDS of every drawn block under
+`build/gds/` (each KLayout run in a temporary directory of its own, so that builds can run side by side),
+`make layout-png` redraws the blocks' plots in `doc/plots/`,
 `make blocks CORNER=ss_cold` runs the block benches in `benches/blocks/` at one corner or crossing outside
 sign-off, and `make crossings` runs them at every crossing together with the loop's `ac` and `wake`.
 
@@ -104,13 +112,13 @@ within 0.55 to 0.65 V and drop it before `vdda` leaves that range.
 | Path | Contents |
 |---|---|
 | `spice/` | the five blocks and the wrapper `buffer` |
-| `layout/` | the KLayout script of the drawn core `bd_input` and its plot |
+| `layout/` | one KLayout script a drawn block, their shared helpers, and the plot script |
 | `rtl/` | the sequencer and its d_cosim wrapper |
 | `tb/` | the sequencer's self-checking testbench and the script of the `seq` bench |
 | `flow/` | the sequencer through the kit's stock OpenROAD flow, the script of the `flow` bench |
 | `model/` | the Verilog-A model of the buffer |
 | `benches/` | one ngspice deck a bench, the shared surroundings in `benches/include/`, block benches in `benches/blocks/`, the model bench's decks in `benches/model/` |
 | `scripts/` | the wake measurement, the kit rule script (LU.b and the wide-line spacing), the block benches' corners, the model's fit, bench and records, the datasheet's table and plots |
-| `signoff/` | the two configurations, the locked limits and the pending list |
+| `signoff/` | the buffer's configuration, one configuration a drawn block, the locked limits, the records of the out-of-reach rows and the pending list |
 | `tests/` | tests of the measurement, rule, fit and testbench scripts, planted faults in `tests/faults/`, the ECG-like record input in `tests/cases/` |
 | `doc/` | the datasheet and its plots, the design review's table, the design failures met on the way, the crossings, the model's records |
