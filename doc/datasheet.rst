@@ -218,7 +218,7 @@ below, from the ``wake`` bench of the same run.
 
 .. image:: plots/wake.png
 
-In the ``wake`` bench of the same run, every bias line is within 1 % of its settled level at least 59.6 us
+In the ``wake`` bench of the same run, every bias line is within 1 % of its settled level at least 50.7 us
 before ``init`` falls at tt, sf and fs, but not at ss_cold and ff_hot. At ff_hot ``vqn`` sits about 1.6 %
 above its settled level while ``init`` holds ``x``, so it enters its band only as ``init`` falls. At ss_cold
 ``vqr``, a line of 45 mV with a band of 0.45 mV, is within its band through ``init`` but is kicked out of it
