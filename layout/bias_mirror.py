@@ -261,8 +261,14 @@ LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "N
           "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
           "TopVia1": (125, 0), "TopMetal1": (126, 0), "Metal2.text": (10, 25)}
 LAYER = {name: layout.layer(*number) for name, number in LAYERS.items()}
+# A channel that holds both groups of control lines gets a second vssa track between
+# them. With en_ab beside init, 9.5 fF passed the fall of init onto every line through
+# the start-up caps, and with en between them en itself dipped 35 mV.
 CONTROLS = ["en", "en_a", "en_ab", "init", "init_a", "init_ab"]
+GROUPS   = {"en": "enable", "en_a": "enable", "en_ab": "enable", "init": "init", "init_a": "init",
+            "init_ab": "init"}
 SHIELD = "vssa"
+SPLIT  = "vssa split"
 target = [top]
 
 
@@ -347,14 +353,14 @@ for index, row in enumerate(ROWS):
     for number, (kind, items) in enumerate(row):
         names = items if kind == "fingers" else [n for stack in items for n in STACKS[stack]]
         for name in names:
-            element_of[name] = (index, number)
+            element_of.setdefault(name, set()).add((index, number))
 for index, (_, names) in ROW_CAPS.items():
     for name in names:
-        element_of[name] = (index, "caps")
+        element_of.setdefault(name, set()).add((index, "caps"))
 users = {}
 for name, device in devices.items():
     for net in device["nets"]:
-        users.setdefault(net, set()).add(element_of[name])
+        users.setdefault(net, set()).update(element_of[name])
 
 
 def external(net, element):
@@ -648,15 +654,30 @@ def add_span(channel, net, x):
 def lay_channel(base, pins, extra=()):
     # control lines on the top tracks, behind a track of vssa over the whole channel
     nets = sorted({net for _, _, net in pins} | set(extra) | {SHIELD})
-    controls = [net for net in nets if net in CONTROLS]
+    groups = {GROUPS[net] for net in nets if net in CONTROLS}
+    separated = {"enable", "init"} <= groups
+    enables = [net for net in CONTROLS if net in nets and GROUPS[net] == "enable"]
+    inits = [net for net in CONTROLS if net in nets and GROUPS[net] == "init"]
     others = [net for net in nets if net not in CONTROLS and net != SHIELD]
-    order = others + [SHIELD] + controls
+    order = others + [SHIELD] + enables + ([SPLIT] if separated else []) + inits
     channel = {"tracks": {net: snap(base + TRACK * (i + 0.5)) for i, net in enumerate(order)},
                "spans": {}}
     for x, y_start, net in pins:
         vertical("Metal1", x, y_start, channel["tracks"][net] + 0.145)
         via1(x, channel["tracks"][net])
         add_span(channel, net, x)
+
+    # the split runs the whole channel and meets the vssa track on a Metal3 jumper left of it
+    if separated:
+        left = min(span[0] for span in channel["spans"].values())
+        right = max(span[1] for span in channel["spans"].values())
+        jumper = snap(left - 0.6)
+        channel["spans"][SPLIT] = [jumper, right]
+        add_span(channel, SHIELD, jumper)
+        vertical("Metal3", jumper, channel["tracks"][SHIELD] - 0.15, channel["tracks"][SPLIT] + 0.15,
+                 STRIP)
+        via2(jumper, channel["tracks"][SHIELD])
+        via2(jumper, channel["tracks"][SPLIT])
     return channel, snap(base + TRACK * len(order) + 0.3)
 
 
@@ -716,11 +737,12 @@ for net in unused:
 #------------------------------------------------------------------------------
 # M3 trunks join the tracks of a net in several channels
 #------------------------------------------------------------------------------
-# Control trunks are placed first and kept two pitches from every other trunk.
+# Control trunks are placed first, two pitches from every other trunk and three from the
+# other group of control lines.
 taken = [(stub, None) for stub in stubs]
 crossing = {}
 for channel in channels:
-    for net in set(channel["spans"]) | {SHIELD}:
+    for net in (set(channel["spans"]) | {SHIELD}) - {SPLIT}:
         crossing.setdefault(net, []).append(channel)
 for net in sorted(crossing, key=lambda n: (n not in CONTROLS, -len(crossing[n]), n)):
     if len(crossing[net]) < 2:
@@ -732,7 +754,12 @@ for net in sorted(crossing, key=lambda n: (n not in CONTROLS, -len(crossing[n]),
 
     def free(slot):
         for other, kind in taken:
-            apart = 2 * TRUNK if (kind in CONTROLS) != (net in CONTROLS) and kind else TRUNK
+            if not kind or GROUPS.get(kind) == GROUPS.get(net):
+                apart = TRUNK
+            elif kind in CONTROLS and net in CONTROLS:
+                apart = 3 * TRUNK
+            else:
+                apart = 2 * TRUNK
             if abs(slot - other) < apart - 1e-6:
                 return False
         return True

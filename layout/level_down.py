@@ -15,7 +15,7 @@ import cell_tools  # noqa: E402
 SIZES = {
     # device  model           w       l      ng
     "xmp1": ("sg13_lv_pmos", "0.5u", "0.5u", 1),
-    "xmn1": ("sg13_hv_nmos", "0.3u", "1u",   1),
+    "xmn1": ("sg13_hv_nmos", "2.4u", "0.5u", 1),
     "xmp2": ("sg13_lv_pmos", "0.5u", "0.5u", 1),
     "xmn2": ("sg13_lv_nmos", "0.3u", "4u",   1),
 }
@@ -27,11 +27,15 @@ STAGES = [("in", "outb", "xmp1", "xmn1"), ("outb", "out", "xmp2", "xmn2")]
 #------------------------------------------------------------------------------
 # Placement, um
 #------------------------------------------------------------------------------
+# Each row stands on the widest device below it: the two gate tabs and their gap
+# take 3.2 um between the rows.
+WIDEST_N = max(float(w[:-1]) for model, w, l, ng in SIZES.values() if model.endswith("nmos"))
+WIDEST_P = max(float(w[:-1]) for model, w, l, ng in SIZES.values() if model.endswith("pmos"))
 STAGE_X  = [1.0, 5.5]
 ROW_N    = 0.0
-ROW_P    = 3.5
+ROW_P    = ROW_N + WIDEST_N + 3.2
 RAIL_N   = ROW_N - 2.3      # bottom of the substrate ties
-RAIL_P   = ROW_P + 1.3      # bottom of the well ties
+RAIL_P   = ROW_P + WIDEST_P + 0.8     # bottom of the well ties
 OUTB_Y   = 1.9              # M2 from the first drain to the second gate
 WIDTH    = 9.5
 
@@ -96,6 +100,7 @@ def device(name):
 # Two inverters, gates joined on Metal1, drains joined on Metal2
 #------------------------------------------------------------------------------
 gates = {}
+gate_y = {}
 drains = {}
 for x, (gate, drain, pmos, nmos) in zip(STAGE_X, STAGES):
     model, params, length, width = device(pmos)
@@ -117,6 +122,7 @@ for x, (gate, drain, pmos, nmos) in zip(STAGE_X, STAGES):
 
     wire("Metal1", p_gate[0], n_gate[1], p_gate[1])
     gates[gate] = p_gate[0]
+    gate_y[gate] = (n_gate[1] + p_gate[1]) / 2
 
     # drains joined on Metal2
     via(p_drain, ROW_P + 0.25)
@@ -143,7 +149,7 @@ rect("NWell", 0, ROW_P - 1.0, WIDTH, RAIL_P + 1.3)
 #------------------------------------------------------------------------------
 label("Metal1", "vdda", 0.5, RAIL_P + 0.5)
 label("Metal1", "vssa", 0.5, RAIL_N + 0.5)
-label("Metal1", "in", gates["in"], OUTB_Y)
+label("Metal1", "in", gates["in"], gate_y["in"])
 label("Metal2", "outb", drains["outb"], OUTB_Y)
 label("Metal2", "out", drains["out"], OUTB_Y)
 
