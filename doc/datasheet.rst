@@ -164,7 +164,7 @@ are recorded in ``doc/crossings.rst``.
 ----------------------------
 
 The table below gives every row of the specification and the project's own rows with the figures of one
-``signoff run signoff/buffer.toml``, the sign-off run of commit 469d7e6. Least and greatest are over the five corners, or
+``signoff run signoff/buffer.toml``, the sign-off run of commit 0024abf. Least and greatest are over the five corners, or
 over 30 mismatch samples where the row says so, and the typical figure is the one at tt. The transistor rows
 simulate all five blocks extracted from their layouts (capacitance only). The wires between the blocks are
 still estimated loads in ``buffer_core``, and the well junctions of the inputs and the pseudo-resistor stand
@@ -218,12 +218,12 @@ below, from the ``wake`` bench of the same run.
 
 .. image:: plots/wake.png
 
-In the ``wake`` bench of the same run, every bias line is within 1 % of its settled level at least 50.7 us
-before ``init`` falls at tt, sf and fs, but not at ss_cold and ff_hot. At ff_hot ``vqn`` sits about 1.6 %
-above its settled level while ``init`` holds ``x``, so it enters its band only as ``init`` falls. At ss_cold
-``vqr``, a line of 45 mV with a band of 0.45 mV, is within its band through ``init`` but is kicked out of it
-by the edge of ``init`` and returns 0.1 us later. This row of the project's own stands in
-``signoff/pending``, and the output still settles before ``ready`` at every corner.
+In the ``wake`` bench of the same run, every bias line is within 1 % of its settled level at least 40.2 us
+before ``init`` falls at tt, ss_cold, sf and fs, but not at ff_hot. There ``vqn`` sits about 1.6 % above its
+settled level while ``init`` holds ``x``, so it enters its band only as ``init`` falls. This row of the
+project's own stands in ``signoff/pending``, and the output still settles before ``ready`` at every corner.
+The fall of ``init`` itself dips ``vqp`` and ``vqr`` by about 2 mV at ss_cold for some tens of nanoseconds,
+through wiring to the switched nodes and the start-up caps on ``en_a`` and ``en_ab``.
 
 6 Power-down
 ------------
@@ -271,7 +271,7 @@ model and writes the card ``buffer_model.spice`` into its run folder. A top-leve
 ``pre_osdi buffer.osdi`` and includes that card, which defines ``buffer`` on the model.
 
 The table below compares the model with the transistors in the loop of the ``ac`` bench, from the ``model``
-bench of the sign-off run of commit 469d7e6. The transistor figures are those of the five blocks extracted.
+bench of the sign-off run of commit 0024abf. The transistor figures are those of the five blocks extracted.
 
 .. list-table::
    :header-rows: 1
@@ -376,7 +376,7 @@ The sequencer is synthesised from ``rtl/wake_seq.sv`` and taken through the kit'
 reference model of the sequence. It sweeps the request across the clock period, sends pulses shorter than a
 cycle, drops the request in every state, wakes back to back and resets in each state, and it fails on any
 unknown output after reset. Both are benches of the sign-off, and the table below gives their figures from
-the sign-off run of commit 469d7e6.
+the sign-off run of commit 0024abf.
 
 .. list-table::
    :header-rows: 1
@@ -416,7 +416,7 @@ one table that the script checks against the schematic, and with no general rout
 configuration of kind analog in ``signoff/`` that runs the kit's DRC deck, LVS, the extraction (capacitance
 only) and one row on the block alone at the five corners, from a bench that loads the block with its next
 stage. The table below gives each block's size and row, from ``signoff run`` on its configuration at commit
-469d7e6. ``level_down`` is one cell that the macro uses twice.
+0024abf. ``level_down`` is one cell that the macro uses twice.
 
 .. list-table::
    :header-rows: 1
@@ -439,17 +439,19 @@ stage. The table below gives each block's size and row, from ``signoff run`` on 
      - output stage transconductance at 40 kHz, at least 1.26 uS
      - 1.44 uS (ss_cold) to 1.63 uS (ff_hot)
    * - ``bias_mirror``
-     - 181.0 x 128.6 um, 23276 um2
+     - 181.3 x 130.6 um, 23676 um2
      - start-up of the slowest line from ``en``, at most 102 us
-     - 61.5 us (sf) to 122.1 us (ff_hot, missed)
+     - 61.2 us (sf) to 122.0 us (ff_hot, missed)
    * - ``level_down``
-     - 9.5 x 8.5 um, 81 um2
+     - 9.5 x 10.6 um, 101 um2
      - power-down leakage at ff_hot, at most 0.5 nA
      - 0.30 nA
 
-Every block passes DRC and LVS. The two missed rows stand in ``signoff/pending`` with their reasons: at ff_hot
-``x`` sits 13 mV below its window, so the summing load's cascode and the recycling sink under it are not
-saturated, and ``vqn`` sits 1.6 % above its settled level through ``init``. The project's own check of LU.b
+Every block passes DRC and LVS. The two missed rows stand in ``signoff/pending`` with their reasons, each out
+of reach after three recorded attempts: at ff_hot ``x`` sits 13 mV below its window, so the summing load's
+cascode and the recycling sink under it are not saturated, and ``vqn`` sits 1.6 % above its settled level
+through ``init``. An ``x`` raised by an output NMOS of two units in series met the first row (1.69 GOhm at
+ff_hot) but cut the least gain over the input range from 43.5 to 34.8 dB there, so it was not kept. The project's own check of LU.b
 and the wide-line spacing (``scripts/kit_rules.py``) passes on every block.
 
 The input stage ``bd_input`` places each bulk-driven PMOS unit in its own n-well, in one row with a dummy at
@@ -459,7 +461,9 @@ units in common centroid between dummies, and each cascode pair side by side in 
 ``classab_out`` places Cc and Cq over its transistor rows, with Cq's bottom plate on ``x``, and its two
 divider diodes each in its own n-well side by side. ``bias_mirror`` draws every series stack as one chain,
 interleaves the current units of each line, and keeps the replicas of the output pair on its bottom edge,
-which will face ``classab_out``. The drawn blocks are shown below.
+which will face ``classab_out``. Its control lines run on the top tracks of each channel behind a ``vssa``
+track, and a channel that carries both the enables and the ``init`` lines has a second ``vssa`` track between
+the two groups. The drawn blocks are shown below.
 
 .. image:: plots/bd_input_layout.png
 

@@ -57,8 +57,10 @@ Results are from ``signoff run signoff/buffer.toml`` on the schematic unless ano
      - x is VGS of MNO and leaves the cascode window at ff_hot.
      - high
      - MNO in moderate inversion at 36 nA (W/L 1/50). Margins printed.
-     - ``ac`` prints the margins of x: 69 and 118 mV at tt, 144 and 30 mV at ss_cold, -13 and 190 mV at
-       ff_hot. The low margin is missed at ff_hot, where the gain is still 72.8 dB.
+     - ``ac`` prints the margins of x: 69 and 117 mV at tt, 144 and 29 mV at ss_cold, -13 and 190 mV at
+       ff_hot. The low margin is missed at ff_hot, where the gain is still 73.3 dB. An MNO of two units in
+       series gave 56 mV there but cut the least gain over the input range from 43.5 to 34.8 dB, so it was
+       not kept (``doc/failures.rst``, 6.8).
    * - R7
      - Input gates at vssa leave the input stage without headroom at ff_hot with a 0.1 V common mode.
      - high
@@ -211,7 +213,7 @@ the other blocks as schematics, unless another bench is named.
 
 The tree with the input core drawn, the model and the datasheet was measured on a clean clone with an empty HOME.
 The findings below came from those runs. Results are from ``signoff run`` on each configuration at commit
-469d7e6, with all five blocks extracted, unless another run is named.
+0024abf, with all five blocks extracted, unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -244,7 +246,7 @@ The findings below came from those runs. Results are from ``signoff run`` on eac
        benches' operating point searched from a wake-up's state (``doc/failures.rst``, 3.15 and 4.9 to 4.11).
        sf and fs are locked corners.
      - Every bench gives its figures at all five corners, and ``ac`` in all 30 mismatch samples: phase margin
-       58.1 deg at worst, gain 73.3 to 88.6 dB, GBW 6.16 to 8.26 kHz. ``pd`` at ff_hot: 3.52 nA.
+       58.2 deg at worst, gain 73.3 to 88.6 dB, GBW 6.16 to 8.26 kHz. ``pd`` at ff_hot: 3.53 nA.
    * - R26
      - Every row read "met on the schematic", because four of the five blocks were schematics.
      - high
@@ -252,15 +254,17 @@ The findings below came from those runs. Results are from ``signoff run`` on eac
        own, and the kit inverter that drives en and init in the benches taken from the kit's layout.
      - The sign-off table reads "met" (extracted) for every transistor row. DRC and LVS pass on all five blocks.
        The rows of ``fc_load`` (0.88 GOhm against 1.43 at ff_hot) and ``bias_mirror`` (122 us against 102 at
-       ff_hot) are listed in ``signoff/pending``.
+       ff_hot) are out of reach after three recorded attempts each and listed in ``signoff/pending``.
    * - R27
      - The project's row ``startup_margin_us`` missed at ff_hot after four attempts and carried no
        ``out_of_reach``.
      - low
      - ``out_of_reach`` beside the row in ``signoff/buffer.toml``, with the four attempts recorded in
        ``signoff/attempts/``. The row stays printed as unmet.
-     - The sign-off table lists it as missed and open. With the blocks extracted it also misses at ss_cold by
-       0.1 us, where the edge of init kicks vqr out of its 0.45 mV band; that cause has no recorded attempt yet.
+     - The sign-off table lists it as missed and open at ff_hot (0 us). With the blocks extracted it also
+       missed at ss_cold by 0.1 us, where the edge of init kicked vqr out of its 0.45 mV band. The drawn bias
+       now shields its init tracks from en_a and en_ab, and the shifter holds en_ab harder, which gives 40.2 us
+       at ss_cold (``doc/failures.rst``, 6.9).
    * - R28
      - MP1 and MP2 were single units side by side, a unit pitch apart, so their centroids differed.
      - medium

@@ -3,7 +3,7 @@
 A hard-macro unity-gain buffer for the ECG path of a wearable chip, for a 0.55 to 0.65 V analog rail. At 0.6 V
 and 27 C it draws 63.9 nW and wakes from power-down with its output settled within 330 us and ready at 366 us,
 under a small sequencer in the 1.2 V domain, so that the front end can be duty-cycled between heartbeats
-(figures of the sign-off run of commit 469d7e6, transistors with all five blocks extracted). Its input stage
+(figures of the sign-off run of commit 0024abf, transistors with all five blocks extracted). Its input stage
 drives sg13_lv PMOS pairs at their n-wells, split 1:2:2, and recycles their scaled currents through
 cross-connected NMOS mirrors into a folded cascode, which raises the weak bulk transconductance without added
 current. A class-AB output with a quasi-floating PMOS gate drives 5 pF. Every block is a hand-written SPICE
@@ -30,7 +30,7 @@ The macro contains five leaf cells under the wrapper `buffer` (`spice/buffer.spi
 The first stage has Gm = (3K + 2) gmb1, with gmb1 the bulk transconductance of the unit input device at 2 nA
 and K the gain of each recycling mirror (derived in `spice/bd_input.spice`). The `model` bench takes it three
 ways at each corner, from the expression with the simulated gmb1 and K, from `.ac` and from `.noise`, and they
-agree within 0.6 % at tt (117.5, 117.0 and 116.9 nS, extracted, sign-off run of commit 469d7e6). Planting a
+agree within 0.6 % at tt (117.5, 117.0 and 116.9 nS, extracted, sign-off run of commit 0024abf). Planting a
 swap of the two injection wells turns the expression into (3K - 2) gmb1, and the planted fault
 `swapped_injection_wells` then takes the loop's GBW to 3.63 kHz at ss_cold, below the 4 kHz limit (its fault
 run in the same sign-off run).
@@ -47,14 +47,15 @@ capacitor on `en_a` or `en_ab` and then trimmed by its replica.
 The datasheet, `doc/datasheet.rst`, gives every row of the specification with its least, typical and greatest
 figure over the corners, the wake-up timing, the model's agreement with the transistors and the sequencer's
 figures, each from a named run. Its table and plots are written by `make datasheet` from the folder of a
-`signoff run`. All figures there come from the sign-off run of commit 469d7e6, with all five blocks extracted
+`signoff run`. All figures there come from the sign-off run of commit 0024abf, with all five blocks extracted
 from their layouts (capacitance only).
 
 Every row of the specification is met at each of the five corners. The open items are listed in
-`signoff/pending`: the project's own start-up row misses at ff_hot (out of reach after four recorded attempts)
-and at ss_cold, where the edge of `init` kicks the 45 mV line `vqr` out of its 1 % band for 0.1 us; the rows of
-the drawn `fc_load` and `bias_mirror` miss at ff_hot; the two stretch rows of noise and input range miss at
-ff_hot. The output settles before `ready` at every corner. Every planted fault is caught: `swapped_injection_wells` and
+`signoff/pending`. Three rows of the project's own miss at ff_hot and are out of reach after their recorded
+attempts: the start-up row of the buffer and the start-up row of the drawn `bias_mirror`, because `vqn` sits
+1.6 % above its settled level through `init`, and the output resistance of the drawn `fc_load`, because `x`
+sits 13 mV below its window. Raising `x` met that row but cost the input range 9 dB at the same corner. The
+two stretch rows of noise and input range miss at ff_hot. The output settles before `ready` at every corner. Every planted fault is caught: `swapped_injection_wells` and
 `inverted_recycling_ratio` in the circuit's transistor rows, `miller_cap_long_side` (the Miller capacitor drawn
 ten times too long) in the model's GBW, `swapped_injection_taps` in the layout's LVS and `ready_early` in the
 sequencer's testbench.
