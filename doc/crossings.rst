@@ -90,7 +90,7 @@ corner. The passive crossings have no sign-off corner, so only the block benches
 -------------
 
 The table below gives the buffer at the eight crossings of process, supply and temperature, from one ``make
-crossings`` at commit 469d7e6, with all five blocks extracted from their layouts. The window of x gives the
+crossings`` at commit 0024abf, with all five blocks extracted from their layouts. The window of x gives the
 margins of x to 8 UT above vssa and below vdda.
 
 .. list-table::
@@ -109,8 +109,8 @@ margins of x to 8 UT above vssa and below vdda.
      - 6.16 kHz
      - 61.9 deg
      - 347 us
-     - 18.6 us
-     - -0.1 us (missed)
+     - 18.5 us
+     - 40.2 us
      - 144 / 29 mV
    * - ss_low_hot
      - 83.1 dB
@@ -118,7 +118,7 @@ margins of x to 8 UT above vssa and below vdda.
      - 62.1 deg
      - 334 us
      - 31.7 us
-     - 36.9 us
+     - 37.5 us
      - 59 / 18 mV
    * - ss_high_cold
      - 89.5 dB
@@ -126,7 +126,7 @@ margins of x to 8 UT above vssa and below vdda.
      - 62.9 deg
      - 350 us
      - 15.5 us
-     - 45.4 us
+     - 45.9 us
      - 149 / 125 mV
    * - ss_high_hot
      - 84.3 dB
@@ -134,7 +134,7 @@ margins of x to 8 UT above vssa and below vdda.
      - 62.6 deg
      - 337 us
      - 29.0 us
-     - 32.3 us
+     - 32.8 us
      - 60 / 117 mV
    * - ff_low_cold
      - 81.3 dB
@@ -142,23 +142,23 @@ margins of x to 8 UT above vssa and below vdda.
      - 57.9 deg
      - 303 us
      - 62.7 us
-     - 62.5 us
+     - 62.6 us
      - 54 / 119 mV
    * - ff_low_hot
      - 71.4 dB
      - 8.19 kHz
      - 61.7 deg
      - 294 us
-     - 71.7 us
-     - -0.05 us (missed)
+     - 71.8 us
+     - 0 us (missed)
      - -14 / 91 mV
    * - ff_high_cold
      - 81.8 dB
      - 10.1 kHz
      - 58.5 deg
      - 305 us
-     - 60.9 us
-     - 50.8 us
+     - 60.8 us
+     - 51.1 us
      - 55 / 218 mV
    * - ff_hot
      - 73.3 dB
@@ -166,17 +166,15 @@ margins of x to 8 UT above vssa and below vdda.
      - 61.6 deg
      - 301 us
      - 65.2 us
-     - -0.04 us (missed)
+     - 0 us (missed)
      - -13 / 190 mV
 
 Every row of the specification holds at these crossings. The least phase margin is 57.9 deg at fast process,
 0 C and 0.55 V, and the GBW floor of the design is 5.14 kHz at slow process and 70 C. The least ready margin is
-15.5 us at slow process, 0 C and 0.65 V. The project's start-up margin misses its 20 us at the three crossings
-with fast process at 70 C or slow process at 0 C and 0.55 V. At 70 C on fast process vqn sits about 1.6 %
-above its settled level while init holds x, and at ss_cold the edge of init kicks vqr (45 mV) out of its
-0.45 mV band for 0.1 us. Both stand in ``signoff/pending`` under that row. The window of x misses its 20 mV aim
-at fast process and 70 C (-14 mV at the low side) and at slow process, 70 C and 0.55 V (18 mV at the high
-side), while the gain stays above 70 dB.
+15.5 us at slow process, 0 C and 0.65 V. The project's start-up margin misses its 20 us at the two crossings
+with fast process at 70 C, where vqn sits about 1.6 % above its settled level while init holds x. That row
+stands in ``signoff/pending``. The window of x misses its 20 mV aim at fast process and 70 C (-14 mV at the
+low side) and at slow process, 70 C and 0.55 V (18 mV at the high side), while the gain stays above 70 dB.
 
 3 Block benches
 ---------------
