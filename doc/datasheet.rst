@@ -222,8 +222,6 @@ In the ``wake`` bench of the same run, every bias line is within 1 % of its sett
 before ``init`` falls at tt, ss_cold, sf and fs, but not at ff_hot. There ``vqn`` sits about 1.6 % above its
 settled level while ``init`` holds ``x``, so it enters its band only as ``init`` falls. This row of the
 project's own stands in ``signoff/pending``, and the output still settles before ``ready`` at every corner.
-The fall of ``init`` itself dips ``vqp`` and ``vqr`` by about 2 mV at ss_cold for some tens of nanoseconds,
-through wiring to the switched nodes and the start-up caps on ``en_a`` and ``en_ab``.
 
 6 Power-down
 ------------
@@ -451,8 +449,9 @@ Every block passes DRC and LVS. The two missed rows stand in ``signoff/pending``
 of reach after three recorded attempts: at ff_hot ``x`` sits 13 mV below its window, so the summing load's
 cascode and the recycling sink under it are not saturated, and ``vqn`` sits 1.6 % above its settled level
 through ``init``. An ``x`` raised by an output NMOS of two units in series met the first row (1.69 GOhm at
-ff_hot) but cut the least gain over the input range from 43.5 to 34.8 dB there, so it was not kept. The project's own check of LU.b
-and the wide-line spacing (``scripts/kit_rules.py``) passes on every block.
+ff_hot) but cut the least gain over the input range from 43.5 to 34.8 dB there, in ``signoff run`` on a
+working copy with every block extracted (``signoff/attempts/fc_load_rout_gohm_3.txt``), so it was not kept.
+The project's own check of LU.b and the wide-line spacing (``scripts/kit_rules.py``) passes on every block.
 
 The input stage ``bd_input`` places each bulk-driven PMOS unit in its own n-well, in one row with a dummy at
 each end. MP1 and MP2 are drawn as two half units each, so that all three pairs share the centre of the row,

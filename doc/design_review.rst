@@ -59,8 +59,9 @@ Results are from ``signoff run signoff/buffer.toml`` on the schematic unless ano
      - MNO in moderate inversion at 36 nA (W/L 1/50). Margins printed.
      - ``ac`` prints the margins of x: 69 and 117 mV at tt, 144 and 29 mV at ss_cold, -13 and 190 mV at
        ff_hot. The low margin is missed at ff_hot, where the gain is still 73.3 dB. An MNO of two units in
-       series gave 56 mV there but cut the least gain over the input range from 43.5 to 34.8 dB, so it was
-       not kept (``doc/failures.rst``, 6.8).
+       series gave 56 mV there (``signoff sim`` of ``ac`` on a working copy, output stage and bias as
+       schematics) but cut the least gain over the input range from 43.5 to 34.8 dB (``signoff run`` on that
+       copy with every block extracted), so it was not kept (``doc/failures.rst``, 6.8).
    * - R7
      - Input gates at vssa leave the input stage without headroom at ff_hot with a 0.1 V common mode.
      - high

@@ -341,25 +341,27 @@ Each note gives what was seen, its cause and the fix. The runs named are the blo
 
 6.8 Output resistance of the summing load at ff_hot
    The drawn fc_load gives 0.88 GOhm at x at ff_hot against 1.43, and 2.6 to 4.8 GOhm elsewhere. x sits at
-   0.222 V there, 13 mV below its window of 8 UT, so the NMOS cascode and the recycling sink share 7.5 UT
-   and neither is saturated. Other cascode sizes and vbnc moved by 30 mV gave at most 0.99 GOhm. A sweep
-   of x in the block bench gave 1.32 GOhm at 0.242 V and 1.49 GOhm at 0.252 V at ff_hot, while ss_cold
-   kept 2.2 GOhm with x 60 mV above its level, because the PMOS side holds its output resistance well
-   past the 8 UT rule. MNO drawn as two 0.2u/10u units in series (the vqn replica at 24 units, the boost
-   diodes two in series) raised x by 65 mV at ff_hot and 44 mV at ss_cold and met the row at every corner
-   (1.69 GOhm at ff_hot). It also cost the input range. At the 0.1 V input the longer MNO needs more gate
-   voltage with 0.1 V across it, x left the top of its window, and the least gain over the range fell from
-   43.5 to 34.8 dB at ff_hot and from 59.8 to 52.5 dB at tt. With vqn 45 mV higher at ss_cold, the 1 um
-   sg13_hv switches of the vqn boost dropped tens of millivolts from the 1.08 V init, and vqn sat 7 % low
-   through init until they were 8 um wide. MNO is single again, and the row is out of reach at ff_hot.
+   0.222 V there, 13 mV below its window of 8 UT, so the NMOS cascode and the recycling sink share 7.5 UT and
+   neither is saturated. Other cascode sizes and vbnc moved by 30 mV gave at most 0.99 GOhm. Copies of the
+   block bench with an offset source on x gave 1.32 GOhm at 0.242 V and 1.49 GOhm at 0.252 V at ff_hot, and
+   2.8 GOhm at ss_cold with x 50 mV above its level, because the PMOS side holds its output resistance well
+   past the 8 UT rule. A working copy with MNO drawn as two 0.2u/10u units in series (the vqn replica at 24
+   units, the boost diodes two in series) raised x by 65 mV at ff_hot and 44 mV at ss_cold, and ``signoff
+   run`` on it with every block extracted met the row at every corner (1.69 GOhm at ff_hot). The same run
+   showed the cost to the input range. At the 0.1 V input the longer MNO needs more gate voltage with 0.1 V
+   across it, x left the top of its window, and the least gain over the range fell from 43.5 to 34.8 dB at
+   ff_hot and from 59.8 to 52.5 dB at tt. With vqn 45 mV higher at ss_cold, the 1 um sg13_hv switches of the
+   vqn boost dropped tens of millivolts from the 1.08 V init, and vqn sat 7 % low through init in copies of
+   the bias block bench until they were 8 um wide. MNO is single again, and the row is out of reach at ff_hot.
 
 6.9 The fall of init kicked every bias line
    At ss_cold vqr (45 mV, a band of 0.45 mV) left its band for 0.1 us as init fell, because it was already
-   0.8 mV low at the 90 % point of the edge, where the wake bench reads the lines. In the block bench vqp
-   dipped 11.9 mV and vqr 10 mV within 15 ns, together with vqn, vqg and vbpc. en_a and en_ab dipped 12 and
-   16 mV, and the start-up caps (about 5 pF on the two nets) passed that onto every line. In one channel of
-   the drawn bias the en_ab track ran beside init over 49 um, 9.5 fF in the extraction. Three changes
-   followed, each run in the wake bench at ss_cold:
+   0.8 mV low at the 90 % point of the edge, where the wake bench reads the lines. In copies of the bias
+   block bench at ss_cold vqp dipped 11.9 mV and vqr 10 mV within 15 ns, together with vqn, vqg and vbpc.
+   en_a and en_ab dipped 12 and 16 mV, and the start-up caps (about 5 pF on the two nets) passed that onto
+   every line. In one channel of the drawn bias the en_ab track ran beside init over 49 um, 9.5 fF in the
+   extraction. Three changes followed. Each was run in copies of the wake deck at ss_cold cut at 240 us,
+   which give the dips, and in ``signoff sim`` of ``wake`` at ss_cold, which gives the row:
 
    * en moved between the two groups of control tracks. en_ab to init fell to 0.15 fF, but en itself then
      dipped 35 mV in the buffer and reached the lines through the gates of the clamps (-0.072 us).
@@ -368,13 +370,14 @@ Each note gives what was seen, its cause and the fix. The runs named are the blo
      was 0.39 mV off at the 90 % point in the mid-rail case, but the low and mid inputs still missed
      (-0.075 us).
    * The pull-down of the first inverter of level_down, which holds en_ab, is 2.4u/0.5u instead of 0.3u/1u.
-     en_ab dips 1.6 mV and vqr is 0.35 mV off at the 90 % point, and the row gives 40.2 us at ss_cold. A
-     4 times wider output pull-up as well raised the shifter's power-down leakage at ff_hot from 0.30 to
-     0.48 nA against its 0.5 nA row, so it was left at 0.5u.
+     In the cut copy, with the shifter resized in its netlist, en_ab dips 1.6 mV and vqr is 0.35 mV off at
+     the 90 % point. With the redrawn shifter the row gives 40.2 us at ss_cold. A 4 times wider output
+     pull-up as well raised the drawn shifter's power-down leakage at ff_hot from 0.30 to 0.48 nA against
+     its 0.5 nA row, so it was left at 0.5u.
 
-   With the gates of every init switch of bias_mirror, classab_out and fc_load held, the lines still
-   dipped, so the rest of the disturbance reaches them through wiring to the switched nodes and not
-   through the switches.
+   In a copy of the cut wake deck with the gates of every init switch of bias_mirror, classab_out and
+   fc_load held, the lines still dipped, so the rest of the disturbance reaches them through wiring to the
+   switched nodes and not through the switches.
 
 6.10 A device drawn in three elements lost its pins
    With the boost diode of vqn in three finger elements (6.8), LVS counted 54 NMOS against 52, because the

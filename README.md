@@ -54,11 +54,12 @@ Every row of the specification is met at each of the five corners. The open item
 `signoff/pending`. Three rows of the project's own miss at ff_hot and are out of reach after their recorded
 attempts: the start-up row of the buffer and the start-up row of the drawn `bias_mirror`, because `vqn` sits
 1.6 % above its settled level through `init`, and the output resistance of the drawn `fc_load`, because `x`
-sits 13 mV below its window. Raising `x` met that row but cost the input range 9 dB at the same corner. The
-two stretch rows of noise and input range miss at ff_hot. The output settles before `ready` at every corner. Every planted fault is caught: `swapped_injection_wells` and
-`inverted_recycling_ratio` in the circuit's transistor rows, `miller_cap_long_side` (the Miller capacitor drawn
-ten times too long) in the model's GBW, `swapped_injection_taps` in the layout's LVS and `ready_early` in the
-sequencer's testbench.
+sits 13 mV below its window. Raising `x` met that row but cost the input range 9 dB at the same corner
+(`signoff/attempts/fc_load_rout_gohm_3.txt`). The two stretch rows of noise and input range miss at ff_hot.
+The output settles before `ready` at every corner. Every planted fault is caught: `swapped_injection_wells`
+and `inverted_recycling_ratio` in the circuit's transistor rows, `miller_cap_long_side` (the Miller capacitor
+drawn ten times too long) in the model's GBW, `swapped_injection_taps` in the layout's LVS and `ready_early`
+in the sequencer's testbench.
 
 The loop benches (`ac`, `noise`, `cmr`) wake the buffer from power-down first, and search their operating point
 from the state that the wake-up reaches, because a search from the simulator's default start settled on
