@@ -70,16 +70,36 @@ cdrive drive  x      1
 
 xdut   vdda   0      x      out    vqp    vqn    vqr    en     en_ab  init   init_ab vqg classab_out
 
+* Copy of the Miller branch, XCC and XRZ01 to XRZ14 of classab_out, from x into a
+* second held node. Its current is taken out of i(vhold), because at 40 kHz the
+* nulling resistor gives the branch a real part that is not the stage's.
+xccopy x      zcopy  cap_cmim w=38.7u l=38.7u
+xrzc01 zcopy  rzc1   0      rhigh w=0.5u l=33u
+xrzc02 rzc1   rzc2   0      rhigh w=0.5u l=33u
+xrzc03 rzc2   rzc3   0      rhigh w=0.5u l=33u
+xrzc04 rzc3   rzc4   0      rhigh w=0.5u l=33u
+xrzc05 rzc4   rzc5   0      rhigh w=0.5u l=33u
+xrzc06 rzc5   rzc6   0      rhigh w=0.5u l=33u
+xrzc07 rzc6   rzc7   0      rhigh w=0.5u l=33u
+xrzc08 rzc7   rzc8   0      rhigh w=0.5u l=33u
+xrzc09 rzc8   rzc9   0      rhigh w=0.5u l=33u
+xrzc10 rzc9   rzc10  0      rhigh w=0.5u l=33u
+xrzc11 rzc10  rzc11  0      rhigh w=0.5u l=33u
+xrzc12 rzc11  rzc12  0      rhigh w=0.5u l=33u
+xrzc13 rzc12  rzc13  0      rhigh w=0.5u l=33u
+xrzc14 rzc13  outcopy 0     rhigh w=0.5u l=33u
+vcopy  outcopy 0     {vdd/2}
+
 .nodeset v(x)=0.27
 
 *------------------------------------------------------------------------------
 * gm at 40 kHz, in uS
 *------------------------------------------------------------------------------
 * 40 kHz is the lowest second pole allowed, well above the corner of Cq with the
-* pseudo-resistor, so MPO follows x. The real part leaves out the current of Cc.
+* pseudo-resistor, so MPO follows x. The copy's current is taken out of the held out.
 .control
 set num_threads=1
-save x out vhold#branch
+save x out vhold#branch vcopy#branch
 
 set plot_before = "$curplot"
 op
@@ -103,7 +123,7 @@ if $same_plot = 0
   echo "the ac analysis made no plot"
   quit 1
 end
-let gm_us = -1e6*real(i(vhold)/v(x))
+let gm_us = -1e6*real((i(vhold) - i(vcopy))/v(x))
 print gm_us
 .endc
 

@@ -16,7 +16,7 @@ import cell_tools  # noqa: E402
 # A stacked device (xnd1a..xnd1e) is listed once under its stem.
 SIZES = {
     # device   w       l      ng
-    "xmt":  ("8u",   "10u", 4),
+    "xmt":  ("9.6u", "10u", 4),
     "xmp1": ("10u",  "10u", 2),
     "xmp3": ("20u",  "10u", 2),
     "xmp5": ("20u",  "10u", 2),
@@ -154,10 +154,11 @@ place.cells = {}
 #------------------------------------------------------------------------------
 w, l, ng = SIZES["xmt"]
 tail_width = FINGER * ng + 0.3
+finger_width = float(w[:-1]) / ng
 place({"model": "pmos", "w": w, "l": l, "ng": str(ng)}, TAIL_X, 0)
-rect("NWell", TAIL_X - 0.31, -2.3, TAIL_X + tail_width + 0.31, 2.31)
-gate_head(TAIL_X, 2.0, ng)
-label("Metal1", "vbp", TAIL_X + 5.0, 2.5)
+rect("NWell", TAIL_X - 0.31, -2.3, TAIL_X + tail_width + 0.31, finger_width + 0.31)
+gate_head(TAIL_X, finger_width, ng)
+label("Metal1", "vbp", TAIL_X + 5.0, finger_width + 0.5)
 for i in range(ng + 1):
     drop(TAIL_X + FINGER * i + 0.15, 0.3, "cs" if i % 2 else "vdda", "input")
 for i in range(ng):

@@ -34,9 +34,13 @@ DEVICES = {
 }
 CAPS = {
     # device  top   bottom  w        l
-    "XCC":  ("x",  "out",  "38.7u", "38.7u"),
+    "XCC":  ("x",  "zc",   "38.7u", "38.7u"),
     "XCQ":  ("gp", "x",    "20u",   "20u"),
 }
+# nulling resistor: rhigh units in series from zc to out, each on the substrate
+RZ_UNITS = ["zc"] + ["rz%d" % i for i in range(1, 14)] + ["out"]
+RESISTORS = {"XRZ%02d" % (i + 1): (RZ_UNITS[i], RZ_UNITS[i + 1], "vssa", "0.5u", "33u")
+             for i in range(len(RZ_UNITS) - 1)}
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos", "nmosHV": "sg13_hv_nmos"}
 PORTS = "vdda vssa x out vqp vqn vqr en en_ab init init_ab vqg".split()
 
@@ -63,8 +67,11 @@ VDDA_TAP    = 14.2            # bottom of the vdda rail's taps
 VSSA_TAP    = -6.0            # bottom of the vssa rail's taps
 CC_AT       = (0.6, -5.5)     # lower left of each MIM, over the rows
 CQ_AT       = (44.0, -5.5)
-FEED_X      = {"out": 38.5, "x": 45.5, "gp": 41.6}
+FEED_X      = {"x": 45.5, "gp": 41.6}
 BRIDGE_Y    = 10.0            # bottom of the TopVia1 tab from Cc to Cq
+RZ_AT       = (1.2, -4.4)     # lower left of the first resistor's body, under Cc
+RZ_PITCH    = 1.1
+RZ_LAYERS   = {"pSD": (14, 0), "nSD": (7, 0), "EXTBlock": (111, 0), "SalBlock": (28, 0)}
 
 #------------------------------------------------------------------------------
 # Check the table against the schematic
@@ -80,15 +87,17 @@ with open("spice/classab_out.spice") as spice:
         values = dict(re.findall(r"(\w+)=(\S+)", line.split("$")[0]))
         if fields[3] == "cap_cmim":
             drawn[fields[0]] = CAPS.get(fields[0]) == (fields[1], fields[2], values["w"], values["l"])
+        elif fields[4] == "rhigh":
+            drawn[fields[0]] = RESISTORS.get(fields[0]) == (*fields[1:4], values["w"], values["l"])
         else:
             entry = DEVICES.get(fields[0])
             drawn[fields[0]] = entry is not None and (MODELS[entry[0]], *entry[1:]) == (
                 fields[5], values["w"], values["l"], int(values.get("ng", 1)), *fields[1:5])
-for name in set(DEVICES) | set(CAPS):
+for name in set(DEVICES) | set(CAPS) | set(RESISTORS):
     if not drawn.get(name):
         fail("%s differs from the schematic" % name)
 for name in drawn:
-    if name not in DEVICES and name not in CAPS:
+    if name not in DEVICES and name not in CAPS and name not in RESISTORS:
         fail("%s of the schematic is not in the table" % name)
 
 #------------------------------------------------------------------------------
@@ -224,8 +233,8 @@ label("Metal1", "vssa", rail_left + 0.5, VSSA_TAP + 0.5)
 #------------------------------------------------------------------------------
 # Capacitors and their feeds
 #------------------------------------------------------------------------------
-# The plates lie over the rows, so out and x drop straight from their bottom plates
-# to the channel. gp leaves Cq's top plate on TopMetal1 into the gap between the two
+# The plates lie over the rows, so x drops straight from its bottom plate to the
+# channel, and Cc's bottom plate reaches zc at the head of the resistor chain. gp leaves Cq's top plate on TopMetal1 into the gap between the two
 # capacitors, where no bottom plate lies under its via stack. In the same gap Cc's top
 # plate meets Cq's bottom plate through one TopVia1 on a Metal5 tab of Cq.
 for name, (x, y) in (("XCC", CC_AT), ("XCQ", CQ_AT)):
@@ -240,11 +249,47 @@ rect("TopVia1", via_x - 0.21, BRIDGE_Y + 0.79, via_x + 0.21, BRIDGE_Y + 1.21)
 rect("TopMetal1", cc_right - 0.7, BRIDGE_Y, via_x + 0.63, BRIDGE_Y + 2.0)
 
 stack = {"vn_columns": 2, "vn_rows": 2, "vt1_columns": 1, "vt1_rows": 1, "b_layer": "Metal2"}
-for net, layer in (("out", "Metal5"), ("x", "Metal5"), ("gp", "TopMetal1")):
+for net, layer in (("x", "Metal5"), ("gp", "TopMetal1")):
     x, y = FEED_X[net], TRACKS[net]
     place(pcell("via_stack", dict(stack, t_layer=layer)), x, y)
     spans[net] = [min(spans[net][0], x), max(spans[net][1], x)]
 rect("TopMetal1", FEED_X["gp"] - 0.82, TRACKS["gp"] - 0.82, CQ_AT[0] + 1.1, TRACKS["gp"] + 0.82)
+
+#------------------------------------------------------------------------------
+# Nulling resistor under Cc
+#------------------------------------------------------------------------------
+# The units stand side by side left of the rows, joined end to end by Metal1, bottom
+# and top in turn. zc rises from the first unit's top to Cc's bottom plate, and out
+# leaves the last unit's top on Metal2 down to its track.
+length = float(RESISTORS["XRZ01"][4][:-1])
+pads = []
+for i, name in enumerate(sorted(RESISTORS)):
+    x = RZ_AT[0] + RZ_PITCH * i
+    w, l = RESISTORS[name][3:]
+    place(pcell("rhigh", {"w": w, "l": l, "b": "0"}), x, RZ_AT[1])
+    pads.append(x)
+# one implant, salicide block and EXTBlock over the whole row, since the units' own
+# would stand closer than their spacing rules allow
+row_left, row_right = pads[0], pads[-1] + 0.5
+for layer, grow, y1, y2 in (("pSD", 0.18, -0.61, 0.61), ("nSD", 0.18, -0.61, 0.61),
+                            ("EXTBlock", 0.2, -0.61, 0.61), ("SalBlock", 0.2, 0.0, 0.0)):
+    top.shapes(layout.layer(*RZ_LAYERS[layer])).insert(pya.DBox(
+        row_left - grow, RZ_AT[1] + y1, row_right + grow, RZ_AT[1] + length + y2))
+bottom = RZ_AT[1] - 0.41
+top_pad = RZ_AT[1] + length + 0.15
+for i in range(len(pads) - 1):
+    y = bottom if i % 2 == 0 else top_pad
+    rect("Metal1", pads[i] + 0.02, y, pads[i + 1] + 0.48, y + 0.26)
+
+stack_y = top_pad + 1.0
+rect("Metal1", pads[0] + 0.02, top_pad, pads[0] + 0.48, stack_y + 0.31)
+place(pcell("via_stack", dict(stack, b_layer="Metal1", t_layer="Metal5")), pads[0] + 0.25, stack_y)
+
+out_x = pads[-1] + 0.25
+rect("Metal1", out_x - 0.23, top_pad, out_x + 0.23, top_pad + 0.26)
+rect("Via1", out_x - 0.095, top_pad + 0.035, out_x + 0.095, top_pad + 0.225)
+rect("Metal2", out_x - 0.15, TRACKS["out"], out_x + 0.15, top_pad + 0.26)
+spans["out"] = [min(spans["out"][0], out_x), spans["out"][1]]
 
 #------------------------------------------------------------------------------
 # Tracks and port labels

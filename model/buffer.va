@@ -9,7 +9,7 @@ module buffer_model(vdda, vssa, inp, inn, out, iref, en, init);
 
 inout vdda, vssa, inp, inn, out, iref, en, init;
 electrical vdda, vssa, inp, inn, out, iref, en, init;
-electrical vd, x, gq;
+electrical vd, x, zc, gq;
 
 //------------------------------------------------------------------------------
 // Parameters
@@ -21,7 +21,8 @@ parameter real slew_rate   = 1.48e4    from (0:inf);  // V/s  saturated first-st
 parameter real fp1         = 2.36e4    from (0:inf);  // Hz   equivalent pole of the first-stage Gm
 parameter real vos         = -1.1e-4;                 // V    input offset, added to inp - inn
 parameter real cin         = 1.33e-12  from [0:inf);  // F    capacitance of each input, wells included
-parameter real cc          = 2.25e-12  from (0:inf);  // F    Miller capacitor from x to out
+parameter real cc          = 2.25e-12  from (0:inf);  // F    Miller capacitor from x to zc
+parameter real rz          = 1.5e6     from (0:inf);  // Ohm  nulling resistor from zc to out
 parameter real c1          = 3.7e-14   from [0:inf);  // F    further capacitance of x
 parameter real vx0         = 0.276     from (0:inf);  // V    quiescent level of x above vssa
 parameter real gmn         = 5.64e-7   from (0:inf);  // S    output-stage gm at DC (NMOS)
@@ -88,8 +89,9 @@ analog begin
     // x kept within the rails
     I(x, vssa) <+ glim * vlim_w * (softplus(V(x, vdda) / vlim_w) - softplus(-V(x, vssa) / vlim_w));
 
-    // Miller capacitor
-    I(x, out) <+ cc * ddt(V(x, out));
+    // Miller capacitor and its nulling resistor
+    I(x, zc) <+ cc * ddt(V(x, zc));
+    I(zc, out) <+ V(zc, out) / rz;
 
     // PMOS gate, a high-pass copy of x
     I(gq, vssa) <+ gunit * V(gq, vssa);

@@ -34,7 +34,7 @@ BIAS_FIGURES = ("i_bias_na", "i_shift_na", "i_pin_na", "v_pin_drop") + tuple(
 
 # fitted parameters of model/buffer.va, in its order
 MODEL_PARAMETERS = (
-    "gm1", "r1", "slew_rate", "fp1", "vos", "cin", "cc", "c1", "vx0", "gmn", "gmp",
+    "gm1", "r1", "slew_rate", "fp1", "vos", "cin", "cc", "rz", "c1", "vx0", "gmn", "gmp",
     "fq", "r2", "vo_hi_drop", "vo_lo_drop", "iq", "iref_nom", "vref",
 )
 
@@ -138,7 +138,7 @@ def instance_parameters(words):
     return {key.lower(): value for key, value in (word.split("=", 1) for word in words if "=" in word)}
 
 
-def mim_size(netlist, cell="classab_out", nets=("x", "out")):
+def mim_size(netlist, cell="classab_out", nets=("x", "zc")):
     """Drawn w and l of the cap_cmim between two nets, in um, schematic or extracted alike."""
     capacitors = ("cap_cmim", "cap_rfcmim", "cparasitic")
     for words in subckt_lines(netlist, cell):
@@ -374,21 +374,26 @@ def fit_first_stage(figures, gm_table, noise_table, cc, r_series, temp_c):
                 x_min=figures["x_free_min_v"], x_max=figures["x_free_max_v"], f_unity=f_unity)
 
 
-def fit_output_stage(figures, ac_table, transfer_table, cc, vdd, x_min, x_max, f_unity):
+def miller_admittance(frequency, cc, rz):
+    """Admittance of the Miller branch, cc in series with rz."""
+    return 1 / (rz + 1 / (2j * math.pi * frequency * cc))
+
+
+def fit_output_stage(figures, ac_table, transfer_table, cc, rz, vdd, x_min, x_max, f_unity):
     if abs(figures["out_q_v"] - vdd / 2) > 0.005:
         raise FitError(f"output stage: the follower sits at {figures['out_q_v']:.4f} V, not mid-rail")
 
-    # gm less the Miller capacitor's own current
+    # gm less the Miller branch's own current
     def gm_at(index):
         frequency = ac_table["scale"][index]
         short = complex(ac_table["short_re_us"][index], ac_table["short_im_us"][index]) * 1e-6
-        return -short + 2j * math.pi * frequency * cc
+        return -short + miller_admittance(frequency, cc, rz)
 
     gmn = gm_at(0).real
     if gmn <= 0:
         raise FitError("output stage: out does not fall as x rises (sign)")
     short = interpolate_complex(ac_table, "short_re_us", "short_im_us", f_unity) * 1e-6
-    gm_high = abs(-short + 2j * math.pi * f_unity * cc)
+    gm_high = abs(-short + miller_admittance(f_unity, cc, rz))
     if gm_high < 0.95 * gmn:
         raise FitError("output stage: gm at the unity-gain frequency is below its DC value")
     gmp = gm_high - gmn
@@ -410,9 +415,9 @@ def fit_output_stage(figures, ac_table, transfer_table, cc, vdd, x_min, x_max, f
     if r2 <= 0:
         raise FitError("output stage: output resistance not positive")
 
-    # x on the output-stage side, less the Miller capacitor
+    # x on the output-stage side, less the Miller branch
     x_admittance = interpolate_complex(ac_table, "xin_re_us", "xin_im_us", f_unity) * 1e-6
-    c1 = max(x_admittance.imag / (2 * math.pi * f_unity) - cc, 0.0)
+    c1 = max((x_admittance - miller_admittance(f_unity, cc, rz)).imag / (2 * math.pi * f_unity), 0.0)
 
     # output limits at the ends of x's range
     xs, outs = transfer_table["scale"], transfer_table["out_c"]
@@ -434,7 +439,7 @@ def fit_bias(figures):
             "i_bias": (figures["i_bias_na"] - figures["i_pin_na"] + figures["i_shift_na"]) * 1e-9}
 
 
-def fit_model(blocks, cc, vdd, temp_c, r_series):
+def fit_model(blocks, cc, rz, vdd, temp_c, r_series):
     """Model parameters and the Gm figures from parsed block results.
 
     blocks holds the figures of first_stage, output_stage and bias, and the
@@ -444,7 +449,7 @@ def fit_model(blocks, cc, vdd, temp_c, r_series):
     first = fit_first_stage(blocks["first_stage"], blocks["first_stage_gm"],
                             blocks["first_stage_noise"], cc, r_series, temp_c)
     output = fit_output_stage(blocks["output_stage"], blocks["output_stage_ac"],
-                              blocks["output_stage_transfer"], cc, vdd,
+                              blocks["output_stage_transfer"], cc, rz, vdd,
                               first["x_min"], first["x_max"], first["f_unity"])
     bias = fit_bias(blocks["bias"])
 
@@ -452,6 +457,7 @@ def fit_model(blocks, cc, vdd, temp_c, r_series):
     params.update({name: output[name] for name in ("c1", "vx0", "gmn", "gmp", "fq", "r2",
                                                    "vo_hi_drop", "vo_lo_drop")})
     params["cc"] = cc
+    params["rz"] = rz
     params["iq"] = first["i_stage"] + output["iq_out"] + bias["i_bias"]
     params["iref_nom"] = bias["iref_nom"]
     params["vref"] = bias["vref"]
@@ -513,7 +519,7 @@ def fit_folder(folder):
     try:
         with open(path) as handle:
             inputs = json.load(handle)
-        settings = [float(inputs[key]) for key in ("cc", "vdd", "temp_c", "r_series")]
+        settings = [float(inputs[key]) for key in ("cc", "rz", "vdd", "temp_c", "r_series")]
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise FitError(f"{path}: {error}")
     return fit_model(read_blocks(folder), *settings)

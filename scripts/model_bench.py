@@ -151,6 +151,23 @@ def miller_capacitance(corner, netlist_text):
     return fit_model.mim_capacitance(width, length, constants, corner.temp_c), (width, length)
 
 
+def nulling_resistance(corner, netlist_text):
+    """The rhigh units of classab_out, simulated alone from zc to out at the corner."""
+    units = [words for words in fit_model.subckt_lines(netlist_text, "classab_out")
+             if len(words) >= 5 and words[4].lower() == "rhigh"]
+    nets = [net.lower() for words in units for net in words[1:3]]
+    if not units or "zc" not in nets or "out" not in nets:
+        raise BenchError("classab_out has no rhigh units from zc to out")
+    lines = [" ".join(["xrz%d" % index] + words[1:3] + ["vssa", "rhigh"] + words[5:])
+             for index, words in enumerate(units)]
+    deck = fill("nulling.sp", {"includes": corner.includes(cells=False), "units": "\n".join(lines)},
+                "nulling.sp", corner.folder)
+    figures = fit_model.parse_figures(run_deck(deck, corner.folder), ("rz_ohm",), "nulling_done", source=deck)
+    if figures["rz_ohm"] <= 0:
+        raise BenchError("the nulling resistor is not positive")
+    return figures["rz_ohm"]
+
+
 def run_blocks(corner, netlist_text):
     """Bias, output stage and first stage; the logs and tables stay in the folder.
     The bias block's line levels drive the other two, and the output stage's
@@ -236,9 +253,11 @@ def model_loop(corner, osdi, card):
 def fit_in(corner, netlist_text):
     """Block runs, fit and model card in the corner's folder."""
     cc, size = miller_capacitance(corner, netlist_text)
+    rz = nulling_resistance(corner, netlist_text)
+    print(f"rz_mohm = {rz / 1e6:.4f}")
     run_blocks(corner, netlist_text)
     with open(os.path.join(corner.folder, "fit_inputs.json"), "w") as handle:
-        json.dump({"cc": cc, "vdd": corner.vdd, "temp_c": corner.temp_c, "r_series": R_SERIES,
+        json.dump({"cc": cc, "rz": rz, "vdd": corner.vdd, "temp_c": corner.temp_c, "r_series": R_SERIES,
                    "cc_w_um": size[0], "cc_l_um": size[1], "corner": corner.name}, handle, indent=2)
     blocks = fit_model.read_blocks(corner.folder)
 
@@ -253,7 +272,7 @@ def fit_in(corner, netlist_text):
     print(f"kmir_ss = {gm['kmir']:.4f}")
     print(f"kmir_dc = {gm['kmir_dc']:.4f}")
 
-    params, _ = fit_model.fit_model(blocks, cc, corner.vdd, corner.temp_c, R_SERIES)
+    params, _ = fit_model.fit_model(blocks, cc, rz, corner.vdd, corner.temp_c, R_SERIES)
     card = os.path.join(corner.folder, "buffer_model.spice")
     with open(card, "w") as handle:
         handle.write(fit_model.model_card(params))

@@ -2,14 +2,14 @@
 * bd_input.spice  bulk-driven current-recycling input stage
 *------------------------------------------------------------------------------
 * Sized from Gm = (3K + 2) gmb1, with gmb1 the bulk transconductance of MP1 at
-* 2 nA and K the gain of each recycling mirror. MP1 and MP3 of one side feed
+* 2.4 nA and K the gain of each recycling mirror. MP1 and MP3 of one side feed
 * their diode, whose copy sinks from the opposite summing node (3K gmb1), and
 * MP5/MP6 inject into their own node (2 gmb1). This is the product of equation
 * (3) with the summation factor of equations (4) and (5) in "A 0.4v-6nw,
 * Ultra-Low-Power, Bulk-Driven Current Recycling OTA" (sections 2.3, 2.4, 3.4
 * and 3.5), with beta1 = 3, one simple mirror for beta_m1 beta_m2 = K, and
 * beta2 = 1 because sp and sn are the sources of the cascodes in fc_load.
-* With gmb1 = 13.0 nS (eta = 0.21) and K = 2.42, Gm = 9.3 gmb1 = 120 nS at tt.
+* With gmb1 = 15.2 nS (eta = 0.21) and K = 2.42, Gm = 9.3 gmb1 = 141 nS at tt.
 *
 * Polarity: inp is on the MP1/MP3/MP5 wells and MP5 injects into sp. A rise of
 * inp cuts the current of its own side, so the sink on sp grows and MP5's share
@@ -19,7 +19,7 @@
 .subckt bd_input vdda vssa inp inn vbp vbg sp sn
 
 * tail source
-xmt   cs   vbp  vdda vdda sg13_lv_pmos w=8u  l=10u ng=4 $ four vbp units, 20 nA
+xmt   cs   vbp  vdda vdda sg13_lv_pmos w=9.6u l=10u ng=4 $ 4.8 vbp units, 24 nA, for 3 uV/rtHz at ff_hot
 
 * input devices, inp side
 xmp1  dp   vbg  cs   inp  sg13_lv_pmos w=10u l=10u ng=2 $ unit as two halves, 100 um2 for 2.2 mV/sqrt(2) per pair

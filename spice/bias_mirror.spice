@@ -39,7 +39,7 @@ xsd    iref en   vbp  vssa sg13_hv_nmos w=1u    l=0.5u              $ 60 kOhm wi
 *------------------------------------------------------------------------------
 * Branch sources from vbp
 *------------------------------------------------------------------------------
-xsg    csr  vbp  vdda vdda sg13_lv_pmos w=1.6u  l=10u               $ 4 nA, two input units at their 2 nA
+xsg    csr  vbp  vdda vdda sg13_lv_pmos w=1.92u l=10u               $ 4.8 nA, two input units at their 2.4 nA
 xsnc   vbnc vbp  vdda vdda sg13_lv_pmos w=1.2u  l=10u               $ 3 nA
 xsbn   vbn  vbp  vdda vdda sg13_lv_pmos w=1.2u  l=10u               $ 3 nA
 
@@ -135,7 +135,7 @@ xrqn12 rq11 vqn  vssa vssa sg13_lv_nmos w=0.2u  l=10u               $ stack
 * outside init.
 
 * vbg: four copies of source, pair and chain
-xbsg   dsg  vbp  vdda vdda sg13_lv_pmos w=6.4u  l=10u ng=4          $ four vbg sources, 16 nA
+xbsg   dsg  vbp  vdda vdda sg13_lv_pmos w=7.68u l=10u ng=4          $ four vbg sources, 19.2 nA
 xwsg   dsg  init_ab csr vdda sg13_lv_pmos w=0.3u l=0.5u             $ csr is 0.49 V at ss_cold
 xcsg   dsg  en   vdda vdda sg13_lv_pmos w=0.3u  l=0.5u              $ node clamp
 xccsr  csr  en   vdda vdda sg13_lv_pmos w=0.3u  l=0.5u              $ node clamp, pair well included
@@ -186,7 +186,7 @@ xwrq   dbrq init vqn  vssa sg13_hv_nmos w=1u    l=0.5u              $ 10 mV at 1
 * when en rises, which kicks the PMOS lines below and the NMOS lines above
 * their levels, so that each diode pulls its own line back. In operation the
 * caps stay on the lines as extra load.
-xtbp   vbp  en_ab cap_cmim w=24u    l=24u                           $ 0.86 pF
+xtbp   vbp  en_ab cap_cmim w=26u    l=26u                           $ 1.0 pF
 xtbn   vbn  en_a  cap_cmim w=12u    l=12u                           $ 0.22 pF
 xtnc   vbnc en_a  cap_cmim w=10u    l=10u                           $ 0.15 pF
 xtpc   vbpc en_ab cap_cmim w=14u    l=14u                           $ 0.29 pF, lands near 0.2 V

@@ -17,9 +17,27 @@ XMPO   out  gp      vdda vdda sg13_lv_pmos w=2u   l=0.5u ng=4
 * Compensation and coupling
 *------------------------------------------------------------------------------
 
-* 2.25 pF Miller capacitor, bottom plate on the low-impedance out. It puts the GBW near
-* 7.5 kHz at tt, so that the slow process at 70 C, 0.55 V and 4 nA still gives 5 kHz.
-XCC    x    out     cap_cmim w=38.7u l=38.7u
+* 2.25 pF Miller capacitor, bottom plate on zc. It puts the GBW near 8.6 kHz at tt, so
+* that the slow process at 70 C, 0.55 V and 4 nA still gives 5 kHz.
+XCC    x    zc      cap_cmim w=38.7u l=38.7u
+* Nulling resistor from zc to out, 1.5 MOhm at tt as 14 rhigh units of 107 kOhm. It moves
+* the zero of Cc from the right half-plane into the left, where it takes back most of the
+* lag of the recycling mirrors, so the phase margin at tt rises from 60 to 68 deg. Over bcs
+* at 70 C and wcs at 0 C it spans 1.0 to 2.0 MOhm, and stays above 1 / gm of the output.
+XRZ01  zc   rz1  vssa rhigh w=0.5u l=33u
+XRZ02  rz1  rz2  vssa rhigh w=0.5u l=33u
+XRZ03  rz2  rz3  vssa rhigh w=0.5u l=33u
+XRZ04  rz3  rz4  vssa rhigh w=0.5u l=33u
+XRZ05  rz4  rz5  vssa rhigh w=0.5u l=33u
+XRZ06  rz5  rz6  vssa rhigh w=0.5u l=33u
+XRZ07  rz6  rz7  vssa rhigh w=0.5u l=33u
+XRZ08  rz7  rz8  vssa rhigh w=0.5u l=33u
+XRZ09  rz8  rz9  vssa rhigh w=0.5u l=33u
+XRZ10  rz9  rz10 vssa rhigh w=0.5u l=33u
+XRZ11  rz10 rz11 vssa rhigh w=0.5u l=33u
+XRZ12  rz11 rz12 vssa rhigh w=0.5u l=33u
+XRZ13  rz12 rz13 vssa rhigh w=0.5u l=33u
+XRZ14  rz13 out  vssa rhigh w=0.5u l=33u
 * 0.6 pF, 0.95 of the gp node, and large enough to keep the gp corner below GBW/10 at ff_hot
 XCQ    gp   x       cap_cmim w=20u   l=20u
 

@@ -22,6 +22,7 @@ import fit_model as fm  # noqa: E402
 #------------------------------------------------------------------------------
 
 CC = 2.25e-12
+RZ = 1.5e6
 VDD = 0.6
 TEMP_C = 27.0
 R_SERIES = 10e6
@@ -31,7 +32,7 @@ VO_HIGH, VO_LOW = 0.5995, 0.0125
 
 KNOWN = {
     "gm1": 115e-9, "r1": 2.9e9, "slew_rate": 30e-9 / CC, "fp1": 24e3, "vos": -0.2e-3,
-    "cin": 1.3e-12, "cc": CC, "c1": 40e-15, "vx0": 0.27, "gmn": 0.56e-6, "gmp": 1.1e-6,
+    "cin": 1.3e-12, "cc": CC, "rz": RZ, "c1": 40e-15, "vx0": 0.27, "gmn": 0.56e-6, "gmp": 1.1e-6,
     "fq": 180.0, "r2": 86e6, "vo_hi_drop": VDD - VO_HIGH, "vo_lo_drop": VO_LOW,
     "iq": 41e-9 + 36e-9 + (25.5e-9 - 5.1e-9 + 0.1e-9), "iref_nom": 5.1e-9, "vref": 0.293,
 }
@@ -82,8 +83,9 @@ def synthetic_blocks(per_decade=200):
         omega = 2 * math.pi * f
         coupling = 1j * f / KNOWN["fq"] / (1 + 1j * f / KNOWN["fq"])
         gm2 = KNOWN["gmn"] + KNOWN["gmp"] * coupling
-        shorts.append((-gm2 + 1j * omega * CC) * 1e6)
-        x_inputs.append((0.5e-9 + 1j * omega * (CC + KNOWN["c1"])) * 1e6)
+        miller = 1 / (RZ + 1 / (1j * omega * CC))
+        shorts.append((-gm2 + miller) * 1e6)
+        x_inputs.append((0.5e-9 + 1j * omega * KNOWN["c1"] + miller) * 1e6)
         impedances.append(KNOWN["r2"] / (1 + 1j * omega * KNOWN["r2"] * 5e-12) / 1e6)
     output_stage_ac = {
         "scale": frequencies, "frequency": frequencies,
@@ -125,7 +127,7 @@ def mismatches(params, cc=CC):
 
 
 def fit(blocks, cc=CC):
-    return fm.fit_model(blocks, cc, VDD, TEMP_C, R_SERIES)
+    return fm.fit_model(blocks, cc, RZ, VDD, TEMP_C, R_SERIES)
 
 
 #------------------------------------------------------------------------------
@@ -303,7 +305,7 @@ def write_blocks(folder, blocks):
         writer = write_figures if marker else write_table
         writer(os.path.join(folder, name), blocks[key])
     with open(os.path.join(folder, "fit_inputs.json"), "w") as handle:
-        handle.write(f'{{"cc": {CC!r}, "vdd": {VDD!r}, "temp_c": {TEMP_C!r}, "r_series": {R_SERIES!r}}}\n')
+        handle.write(f'{{"cc": {CC!r}, "rz": {RZ!r}, "vdd": {VDD!r}, "temp_c": {TEMP_C!r}, "r_series": {R_SERIES!r}}}\n')
 
 
 # Run folders are written with coarse tables, and their fit is compared with
@@ -446,7 +448,7 @@ def test_miller_capacitor_size_from_the_project_netlist():
 
 
 def test_miller_capacitor_found_by_its_nets_in_the_extraction():
-    netlist = ".subckt classab_out x out gp\nX11 gp x cap_cmim l=20u w=20u\nX1 x out cap_cmim l=38.7u w=38.7u\n.ends classab_out\n"
+    netlist = ".subckt classab_out x out gp\nX11 gp x cap_cmim l=20u w=20u\nX1 x zc cap_cmim l=38.7u w=38.7u\n.ends classab_out\n"
     assert fm.mim_size(netlist) == pytest.approx((38.7, 38.7))
 
 
@@ -457,7 +459,7 @@ def test_miller_capacitor_missing_raises():
 
 
 def test_miller_capacitor_that_is_no_mim_raises():
-    netlist = ".subckt classab_out x out\nXCC x out cparasitic c=2p\n.ends classab_out\n"
+    netlist = ".subckt classab_out x out\nXCC x zc cparasitic c=2p\n.ends classab_out\n"
     with pytest.raises(fm.FitError, match="not a cap_cmim"):
         fm.mim_size(netlist)
 
