@@ -9,7 +9,7 @@ Bulk-driven rail-to-rail buffer, IHP SG13G2
 -------------
 
 The buffer is a hard-macro unity-gain amplifier for the ECG path of a wearable chip. It runs from a 0.55 to
-0.65 V analog rail, draws 63.9 nW at 0.6 V and 27 C (section 4), drives 5 pF rail to rail, and wakes from
+0.65 V analog rail, draws 68.5 nW at 0.6 V and 27 C (section 4), drives 5 pF rail to rail, and wakes from
 power-down under a small sequencer in the 1.2 V domain, so that the front end can be duty-cycled between
 heartbeats.
 
@@ -17,7 +17,8 @@ The input stage drives three pairs of sg13_lv PMOS at their n-wells, split 1:2:2
 currents of the outer pairs through cross-connected NMOS mirrors into a folded summing load. Its
 transconductance is (3K + 2) gmb1, with gmb1 the bulk transconductance of a unit device and K = 2.5 the gain
 of each recycling mirror, so the weak bulk transconductance is raised about ninefold without added current. A
-class-AB output with a quasi-floating PMOS gate and a 2.25 pF Miller capacitor follows. Every block is a
+class-AB output with a quasi-floating PMOS gate follows, with a 2.25 pF Miller capacitor in series with a
+1.5 MOhm nulling resistor, which moves the capacitor's zero into the left half-plane. Every block is a
 hand-written SPICE subcircuit on the kit's devices, and every block is drawn from the kit's PCells (section 10).
 
 The block diagram below shows the five leaf cells under the wrapper ``buffer`` and the sequencer.
@@ -32,7 +33,7 @@ The block diagram below shows the five leaf cells under the wrapper ``buffer`` a
                                       |   iref --> bias_mirror --> vbp vbg vbnc vbpc vqp vqn vqr vqg
                                       |
                                       |   inp, inn --> bd_input --sp,sn--> fc_load --x--> classab_out --> out (5 pF)
-                                      |                                                   ^   Cc (cmim)   |
+                                      |                                                   ^ Cc + Rz(rhigh)|
                                       |                                                   +---------------+
 
 2 Pins
@@ -164,7 +165,7 @@ are recorded in ``doc/crossings.rst``.
 ----------------------------
 
 The table below gives every row of the specification and the project's own rows with the figures of one
-``signoff run signoff/buffer.toml``, the sign-off run of commit 0024abf. Least and greatest are over the five corners, or
+``signoff run signoff/buffer.toml``, the sign-off run of commit 3f48835. Least and greatest are over the five corners, or
 over 30 mismatch samples where the row says so, and the typical figure is the one at tt. The transistor rows
 simulate all five blocks extracted from their layouts (capacitance only). The wires between the blocks are
 still estimated loads in ``buffer_core``, and the well junctions of the inputs and the pseudo-resistor stand
@@ -173,6 +174,11 @@ layout of the stock flow. Rows marked stretch gate nothing, and a row marked mis
 ``signoff/pending`` with its reason.
 
 .. include:: datasheet_table.rst
+
+The input noise at 100 Hz is set by the first stage. The ``noise`` bench prints each block's share, and at
+ff_hot, the noisiest corner, the input stage carries 75.5 % of the noise power, the summing load 24.1 %, the
+output stage 0.3 % and the bias 0.1 % (``signoff sim signoff/buffer.toml noise --corner ff_hot``, all five
+blocks extracted).
 
 The loop gain and phase at the five corners are plotted below, from the ``ac`` bench of the same run.
 
@@ -218,7 +224,7 @@ below, from the ``wake`` bench of the same run.
 
 .. image:: plots/wake.png
 
-In the ``wake`` bench of the same run, every bias line is within 1 % of its settled level at least 40.2 us
+In the ``wake`` bench of the same run, every bias line is within 1 % of its settled level at least 43.0 us
 before ``init`` falls at tt, ss_cold, sf and fs, but not at ff_hot. There ``vqn`` sits about 1.6 % above its
 settled level while ``init`` holds ``x``, so it enters its band only as ``init`` falls. This row of the
 project's own stands in ``signoff/pending``, and the output still settles before ``ready`` at every corner.
@@ -254,7 +260,8 @@ The rules below are the integrator's. Each one comes from a case that the IP can
 The behavioural model ``model/buffer.va`` is written for OpenVAF and has the pins of the macro in the same
 order, so that it can replace the transistors in a top-level simulation. It is continuous in time. The first
 stage is a transconductance ``gm1`` behind an equivalent pole ``fp1``, limited by a tanh to the current that
-slews the Miller capacitor, into the node ``x`` with its resistance ``r1`` and capacitance. The output stage
+slews the Miller capacitor, into the node ``x`` with its resistance ``r1`` and capacitance. The Miller branch is
+``cc`` in series with ``rz``. The output stage
 is an NMOS transconductance ``gmn`` from ``x`` plus the PMOS gate's, coupled from ``x`` above the corner
 ``fq``. The output has smooth limits near both rails, the input an offset and the capacitance of its wells.
 ``en`` scales every current smoothly, ``init`` holds ``out`` at mid-rail and ``x`` at its level, and the
@@ -263,13 +270,14 @@ supply draws the quiescent current ``iq``.
 The parameters are fitted by ``scripts/fit_model.py`` from block runs at the same corner, never from the loop
 that the model is compared with: the first stage's Gm, output resistance, saturated current and offset from
 ``bd_input`` (extracted) with ``fc_load``, the output stage's transconductances, output resistance and limits
-from ``classab_out``, the bias levels from ``bias_mirror`` with both level shifters, and Cc from the drawn size
-of the Miller capacitor with the kit's MIM capacitance. The ``model`` bench runs the blocks, fits, compiles the
+from ``classab_out``, the bias levels from ``bias_mirror`` with both level shifters, Cc from the drawn size
+of the Miller capacitor with the kit's MIM capacitance, and the nulling resistor ``rz`` from its extracted
+rhigh units simulated alone at the corner. The ``model`` bench runs the blocks, fits, compiles the
 model and writes the card ``buffer_model.spice`` into its run folder. A top-level deck loads the model with
 ``pre_osdi buffer.osdi`` and includes that card, which defines ``buffer`` on the model.
 
 The table below compares the model with the transistors in the loop of the ``ac`` bench, from the ``model``
-bench of the sign-off run of commit 0024abf. The transistor figures are those of the five blocks extracted.
+bench of the sign-off run of commit 3f48835. The transistor figures are those of the five blocks extracted.
 
 .. list-table::
    :header-rows: 1
@@ -282,52 +290,47 @@ bench of the sign-off run of commit 0024abf. The transistor figures are those of
      - sf
      - fs
    * - GBW, model / transistors (kHz)
-     - 7.47 / 7.52
-     - 6.12 / 6.16
-     - 8.25 / 8.26
-     - 7.51 / 7.56
-     - 7.41 / 7.45
+     - 8.58 / 8.65
+     - 7.08 / 7.14
+     - 9.41 / 9.44
+     - 8.60 / 8.67
+     - 8.51 / 8.58
    * - GBW error of the model (%)
-     - 0.62
-     - 0.58
-     - 0.08
-     - 0.62
-     - 0.61
+     - 0.78
+     - 0.86
+     - 0.26
+     - 0.77
+     - 0.78
    * - DC loop gain, model / transistors (dB)
-     - 84.6 / 84.1
-     - 88.9 / 88.6
-     - 73.5 / 73.3
-     - 84.8 / 84.5
-     - 83.8 / 83.3
+     - 83.1 / 82.7
+     - 87.5 / 87.3
+     - 73.8 / 73.4
+     - 83.4 / 83.2
+     - 82.3 / 81.9
    * - Phase margin, model / transistors (deg)
-     - 59.8 / 60.3
-     - 61.4 / 61.9
-     - 61.0 / 61.6
-     - 59.9 / 60.4
-     - 60.0 / 60.4
+     - 68.0 / 68.5
+     - 71.7 / 72.3
+     - 65.8 / 66.3
+     - 68.2 / 68.7
+     - 68.0 / 68.6
    * - Supply current, model / transistors (nA)
-     - 106.3 / 106.2
-     - 78.7 / 78.7
-     - 149.3 / 149.0
-     - 107.5 / 107.4
-     - 105.9 / 105.8
+     - 114.1 / 114.1
+     - 84.7 / 84.7
+     - 158.4 / 158.1
+     - 115.1 / 115.0
+     - 113.8 / 113.7
    * - Slew rate of the model, 10 to 90 % of a 0.1 V to vdda - 0.1 V step (V/ms)
-     - 10.2
-     - 7.26
-     - 12.5
-     - 10.2
-     - 10.0
-
-The first stage's Gm is taken three ways in the same bench, and the fit refuses a spread above 5 %. The
-expression (3K + 2) gmb1 uses the simulated gmb1 of one unit, a third of the dp side (MP1 and MP3), and the mirror gain K measured with a
-1 mV step. The ``.ac`` figure is the short-circuit current into a held ``x``. The ``.noise`` figure is the
-output current noise that a 10 MOhm resistor in series with the input makes, over that resistor's own noise
-voltage. The table below gives the three figures from the same run.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 35 13 13 13 13 13
-
+     - 10.7
+     - 7.46
+     - 13.4
+     - 10.7
+     - 10.6
+   * - Nulling resistor ``rz`` from the extracted units (MOhm)
+     - 1.50
+     - 1.99
+     - 1.02
+     - 1.50
+     - 1.50
    * - Gm of the first stage (nS)
      - tt
      - ss_cold
@@ -335,31 +338,31 @@ voltage. The table below gives the three figures from the same run.
      - sf
      - fs
    * - From the expression
-     - 117.5
-     - 104.2
-     - 122.8
-     - 118.4
-     - 116.4
+     - 136.3
+     - 121.4
+     - 141.0
+     - 136.9
+     - 135.0
    * - From ``.ac``
-     - 117.0
-     - 104.2
-     - 117.3
-     - 117.7
-     - 115.8
+     - 135.6
+     - 121.4
+     - 135.4
+     - 136.1
+     - 134.4
    * - From ``.noise``
-     - 116.9
-     - 104.2
-     - 117.1
-     - 117.7
-     - 115.8
+     - 135.6
+     - 121.4
+     - 135.2
+     - 136.1
+     - 134.4
    * - Spread (%)
-     - 0.51
-     - 0.04
-     - 4.79
+     - 0.52
+     - 0.00
+     - 4.31
      - 0.61
-     - 0.49
+     - 0.51
 
-At ff_hot the expression reads 4.8 % high, because the recycling sinks sit near 4 UT and take part of the
+At ff_hot the expression reads 4.3 % high, because the recycling sinks sit near 4 UT and take part of the
 signal current, which the expression counts in full. Long runs of the model (an ECG-like input of 5 s, a DC
 sweep and a slow sine) are made by ``make records`` outside CI and recorded in ``doc/records.rst``. The model
 is linear apart from its slew and output limits, so those records show the model's behaviour and the
@@ -374,7 +377,7 @@ The sequencer is synthesised from ``rtl/wake_seq.sv`` and taken through the kit'
 reference model of the sequence. It sweeps the request across the clock period, sends pulses shorter than a
 cycle, drops the request in every state, wakes back to back and resets in each state, and it fails on any
 unknown output after reset. Both are benches of the sign-off, and the table below gives their figures from
-the sign-off run of commit 0024abf.
+the sign-off run of commit 3f48835.
 
 .. list-table::
    :header-rows: 1
@@ -414,7 +417,7 @@ one table that the script checks against the schematic, and with no general rout
 configuration of kind analog in ``signoff/`` that runs the kit's DRC deck, LVS, the extraction (capacitance
 only) and one row on the block alone at the five corners, from a bench that loads the block with its next
 stage. The table below gives each block's size and row, from ``signoff run`` on its configuration at commit
-0024abf. ``level_down`` is one cell that the macro uses twice.
+3f48835. ``level_down`` is one cell that the macro uses twice.
 
 .. list-table::
    :header-rows: 1
@@ -427,11 +430,11 @@ stage. The table below gives each block's size and row, from ``signoff run`` on 
    * - ``bd_input``
      - 232.5 x 40.2 um, 9334 um2
      - transconductance into held summing nodes, at least 70 nS
-     - 109.0 nS (ss_cold) to 120.9 nS (fs)
+     - 128.2 nS (ss_cold) to 142.1 nS (fs)
    * - ``fc_load``
      - 70.7 x 35.1 um, 2481 um2
      - output resistance at ``x``, at least 1.43 GOhm
-     - 0.88 GOhm (ff_hot, missed) to 4.76 GOhm (ss_cold)
+     - 0.77 GOhm (ff_hot, missed) to 3.46 GOhm (ss_cold)
    * - ``classab_out``
      - 64.6 x 39.9 um, 2578 um2
      - output stage transconductance at 40 kHz, at least 1.26 uS
@@ -439,7 +442,7 @@ stage. The table below gives each block's size and row, from ``signoff run`` on 
    * - ``bias_mirror``
      - 181.3 x 130.6 um, 23676 um2
      - start-up of the slowest line from ``en``, at most 102 us
-     - 61.2 us (sf) to 122.0 us (ff_hot, missed)
+     - 66.6 us (sf) to 121.9 us (ff_hot, missed)
    * - ``level_down``
      - 9.5 x 10.6 um, 101 um2
      - power-down leakage at ff_hot, at most 0.5 nA
@@ -457,12 +460,13 @@ The input stage ``bd_input`` places each bulk-driven PMOS unit in its own n-well
 each end. MP1 and MP2 are drawn as two half units each, so that all three pairs share the centre of the row,
 and the NMOS recycling mirrors are interleaved in common centroid. ``fc_load`` draws its PMOS mirror as half
 units in common centroid between dummies, and each cascode pair side by side in one orientation.
-``classab_out`` places Cc and Cq over its transistor rows, with Cq's bottom plate on ``x``, and its two
-divider diodes each in its own n-well side by side. ``bias_mirror`` draws every series stack as one chain,
-interleaves the current units of each line, and keeps the replicas of the output pair on its bottom edge,
-which will face ``classab_out``. Its control lines run on the top tracks of each channel behind a ``vssa``
-track, and a channel that carries both the enables and the ``init`` lines has a second ``vssa`` track between
-the two groups. The drawn blocks are shown below.
+``classab_out`` places Cc and Cq over its transistor rows, with Cq's bottom plate on ``x``, its two divider
+diodes each in its own n-well side by side, and the 14 rhigh units of the nulling resistor side by side under
+Cc, left of the rows, with one implant and salicide block over the whole group. ``bias_mirror`` draws every
+series stack as one chain, interleaves the current units of each line, and keeps the replicas of the output
+pair on its bottom edge, which will face ``classab_out``. Its control lines run on the top tracks of each
+channel behind a ``vssa`` track, and a channel that carries both the enables and the ``init`` lines has a
+second ``vssa`` track between the two groups. The drawn blocks are shown below.
 
 .. image:: plots/bd_input_layout.png
 

@@ -273,3 +273,59 @@ The findings below came from those runs. Results are from ``signoff run`` on eac
        in its own n-well.
      - The layout script fails unless every pair is centred on the row (checked with a row out of centre).
        ``offset``: sigma 2.72 mV over 30 samples at tt, against 3.06 mV before.
+
+5 Margins for integration
+-------------------------
+
+The tree with every block drawn met each binding row, but its two stretch rows missed at ff_hot and its
+phase margin and settling before ``ready`` were thin. The changes below bring both stretch rows in and widen
+the margins at which the macro meets the chip. Results are from ``signoff run signoff/buffer.toml`` at
+commit 3f48835 with all five blocks extracted, and from ``signoff run`` on each block's configuration at the
+same commit, unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and result
+   * - M1
+     - Input noise 3.13 uV/rtHz at 100 Hz at ff_hot against the 3 uV/rtHz stretch row, mostly thermal
+       noise of the input units and mirrors (``doc/failures.rst``, 1.6).
+     - medium
+     - The tail carries 4.8 vbp units (24 nA at tt), with the vbg replica and its boost copies scaled
+       alike, and the vbp kick cap at 26 um square (``doc/failures.rst``, 3.17).
+     - ``noise``: 2.68 to 2.94 uV/rtHz. ``power``: 68.5 nW at tt (63.9 before), 73.3 nW in the worst of 30
+       samples. ``bd_input``: Gm 128 to 142 nS. ``bias_mirror``: 66.6 to 75.9 us at every corner but ff_hot.
+   * - M2
+     - Least gain over the input range 43.5 dB at ff_hot, at the 0.1 V input, where MNO is in triode
+       (``doc/failures.rst``, 2.7).
+     - medium
+     - The larger first-stage current of M1. A wider MNO and a smaller MPO were tried and not kept, and the
+       window of x keeps -13 mV at ff_hot, because no MNO fits both bounds (``doc/failures.rst``, 2.8).
+     - ``cmr``: 44.5 dB at ff_hot, 58.7 to 69.0 dB at the other corners, every level with its own
+       operating point.
+   * - M3
+     - Phase margin 58.2 deg in the worst mismatch sample, and ready only 18.5 us after the output settled
+       at ss_cold.
+     - medium
+     - A nulling resistor of 1.5 MOhm (14 rhigh units) between Cc and out, drawn under Cc. The own rows
+       ``pm_corners_deg`` and ``pm_mismatch_deg`` hold 60 deg, and ``ready_spare_us`` 40 us.
+     - ``ac``: 66.3 to 72.3 deg over the corners, 66.4 deg at worst over 30 samples, GBW 7.14 to 9.44 kHz.
+       ``wake``: settled at 297.8 us at worst, 68.0 us before ready at 365.8 us.
+   * - M4
+     - ``classab_out_gm`` read the real part of the Miller branch as gm once the resistor was in it, and the
+       fit found no capacitor from x to out (``doc/failures.rst``, 2.10 and 5.7).
+     - medium
+     - A copy of the branch in the gm bench, and rz in the model, measured on the extracted units.
+     - ``classab_out``: 1.44 to 1.63 uS. ``model``: GBW within 0.78 % of the transistors at tt.
+   * - M5
+     - ``swapped_injection_wells`` left 4.21 kHz at ss_cold, so ``gbw_khz`` no longer caught it
+       (``doc/failures.rst``, 5.8).
+     - medium
+     - The fault names ``gbw_settling_khz``, 5 kHz at every corner, the GBW of the settling budget.
+     - Caught in the fault run of the same sign-off run.
+

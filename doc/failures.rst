@@ -40,6 +40,25 @@ Each note gives what was seen, its cause and the fix. The runs named are the blo
    cascode into sn, which rose to 0.11 V, and through the single tie device to sp, held near vssa through
    x. The tie is now a stack of two, which gives 9.49 nA at ff_hot.
 
+1.6 Input noise at ff_hot
+   The ``noise`` bench gave 3.13 uV/rtHz at 100 Hz at ff_hot against the 3 uV/rtHz stretch row, and 2.86 to
+   2.91 at the other corners (sign-off run of commit 0024abf). The noise plot of a copy of that run, read
+   device by device and referred to inp, gave MP1 and MP3 39 %, the PMOS mirror of fc_load 23 %, the recycling
+   diodes 22 %, their copies 11 % and MP5 and MP6 5 %. Channel thermal noise made 56 %, flicker 29 % and the
+   shot noise of gate tunnelling 14 %. In weak inversion the thermal part falls only with the stage's current.
+   More gate area trades flicker for gate shot noise, since the input devices' flicker (7 %) is below their
+   gate noise (11 %), and a mirror gain of 2 in place of 2.5 takes about 2 % off, by hand from the same shares,
+   for 16 % less Gm. The tail now carries 4.8 vbp units (24 nA at tt), with the vbg replica and its boost
+   copies scaled alike. A copy of the run with 4.5 units, MNO at 0.3u and the resistor of 2.9 gave 3.00
+   uV/rtHz, and ``signoff run`` at commit 3f48835 gives 2.94 at ff_hot and 2.68 to 2.73 elsewhere. The power at
+   tt rises from 63.9 to 68.5 nW, and its worst mismatch sample from 68.9 to 73.3 nW. The summing load's
+   branches carry a fifth more current, so its output resistance at ff_hot fell from 0.88 to 0.77 GOhm in its
+   block bench, while the first stage's gain at the 0.1 V input rose from 39.9 to 41.0 dB at ff_hot (copies of
+   the ``cmr`` run at that level). The ``noise`` bench now prints each block's share at 100 Hz
+   (``scripts/noise_shares.py``). At ff_hot the input stage has 75.5 %, the summing load 24.1 %, the output
+   stage 0.3 % and the bias 0.1 % (``signoff sim signoff/buffer.toml noise --corner ff_hot``, all five blocks
+   extracted).
+
 2 Output stage
 --------------
 
@@ -73,6 +92,41 @@ Each note gives what was seen, its cause and the fix. The runs named are the blo
    ff_hot, so the replica is out of saturation and needs more forward current than its drain current
    suggests. The pseudo-resistor now runs at 1/80 of the density, which gives 0.45 to 2.5 nS and a
    corner of 84 to 560 Hz (``output_stage.sp`` at ss_cold and ff_hot).
+
+2.7 Gain over the input range at ff_hot
+   At the 0.1 V input at ff_hot the loop gain was 43.5 dB against the 44 dB stretch row. A copy of the
+   ``cmr`` bench that printed the two stages apart gave 39.9 dB for the first stage and 3.5 dB for the
+   output stage, against 39.8 and 33.5 dB at mid-rail. MNO's threshold at ff_hot is 77 mV, so with x at
+   0.249 V its VDSsat is 196 mV, and with 0.1 V across it MNO is in triode. In copies of the run with the
+   extracted netlists edited, MNO at 0.3u raised the output stage to 7.3 dB, but x fell by 22 mV, the
+   first stage lost 2.9 dB, and at ss_cold vqn sat 3.5 mV from the settled level of its replica through
+   init, so the start-up margin fell to -56 us. Three MPO units in place of four, with five tail units to
+   hold the power, gave 43.2 dB. With only the larger tail of 1.6, ``signoff run`` at commit 3f48835 gives
+   44.5 dB at ff_hot and 59.8 dB or more at the other corners, so MNO was left as it was.
+
+2.8 Window of x at ff_hot
+   The window of 8 UT with 20 mV to spare asks for a VGS of MNO of at least 257 mV at ff_hot, where it
+   carries 60 nA, and at most 342 mV at ss_cold, where it carries 30 nA. A sweep of single devices at
+   those currents gave 225 and 337 mV for 0.2u/10u, 212 and 313 mV for 0.3u/10u, 192 and 286 mV for
+   0.5u/10u, 295 and 383 mV for two 0.2u/10u units in series, and 121 and 319 mV for 0.15u/1u. No size
+   fits the 85 mV between the two bounds, and a higher x costs the input range (2.7), so x keeps its
+   -13 mV at ff_hot.
+
+2.9 Phase margin in the mismatch samples and settling before ready
+   The phase margin was 60.3 deg at tt and 58.2 deg in the worst of 30 samples, and ready rose only
+   18.5 us after the output was within 1 % at ss_cold (sign-off run of commit 0024abf). The output
+   slewed from mid-rail to the 0.1 V input, undershot it by 20 mV and took 134 us after the fall of init
+   to settle. A resistor in series with Cc moves its zero into the left half-plane. In copies of the
+   ``ac`` run at tt it gave 66.6, 72.6 and 78.4 deg for 1, 2 and 3 MOhm. 1.5 MOhm of rhigh (14 units of
+   0.5u/33u, 1.0 to 2.0 MOhm over the corners) is drawn under Cc. ``signoff run`` at commit 3f48835 gives
+   66.3 to 72.3 deg over the corners, 66.4 deg in the worst sample, and a settled output 68 us or more
+   before ready, with ready still at 365.8 us.
+
+2.10 The gm bench read the nulling resistor
+   After the resistor was added, ``classab_out_gm`` gave 1.135 uS at ss_cold against its 1.26 uS row.
+   The bench took the real part of the current into the held out as the stage's gm, and at 40 kHz the
+   Miller branch with 2 MOhm in series passes a real part of about 0.3 uS. A copy of the branch in the
+   bench now carries the same current into a second held node, and its current is taken out: 1.44 uS.
 
 3 Bias and level shifters
 -------------------------
@@ -167,6 +221,15 @@ Each note gives what was seen, its cause and the fix. The runs named are the blo
    during init, which accounts for 1.2 mV, and the single boost diode xbrq does not track the
    twelve-device replica there, which accounts for about 3 mV. A sweep of the xbrq width found 0.66u good
    at ff_hot, but ss_cold left its band from 0.63u and tt from 0.66u. The row is out of reach and listed.
+
+3.17 A heavier vbp slowed the bias at ss_cold
+   With the tail at 4.8 units, vbp carried about 32 um2 more gate, and the slowest line of the drawn
+   bias at ss_cold (vqr) came within 1 % 81.6 us after en instead of 70.9 us in its block bench. vbp
+   itself settled sooner, and vbnc, vqp and vqn later by about 20 us, because the kick from en_ab now
+   landed vbp on the other side of its level. Its kick cap grew from 24 to 26 um square: 67.3 us at
+   ss_cold and 66.6 to 75.9 us at the other corners but ff_hot. The figure is not monotonic in the cap.
+   Copies of the block bench gave 71.2, 67.2, 79.5, 84.6 and 101.6 us at ss_cold for 25.5, 26, 26.5, 27
+   and 30 um.
 
 4 Benches and simulation
 ------------------------
@@ -297,6 +360,20 @@ Each note gives what was seen, its cause and the fix. The runs named are the blo
    In the extraction the capacitor is X1, and MP1 is two half units, so the fit would have failed or read
    half of gmb1. It now finds the cap_cmim between x and out by its nets, and takes gmb1 as a third of the
    dp side (MP1 and MP3).
+
+5.7 The fit after the nulling resistor
+   With Cc from x to zc and the resistor from zc to out, the fit found no capacitor between x and out.
+   It now reads Cc between x and zc, and the model bench simulates the rhigh units of the extracted
+   classab_out alone at each corner (``benches/model/nulling.sp``) for rz. The output stage's fit takes
+   out the branch's admittance 1 / (rz + 1 / (j 2 pi f Cc)) instead of j 2 pi f Cc, and the model gained
+   the resistor in its Miller branch.
+
+5.8 A planted slip that the larger stage current hid
+   ``swapped_injection_wells`` took the GBW to 3.63 kHz at ss_cold before the tail grew. With 4.8 units
+   it leaves 4.21 kHz there (fault run of the sign-off run of commit 3f48835), above the specification's
+   4 kHz, so ``gbw_khz`` no longer catches it. Named for the noise row, the fault run was refused,
+   because a stretch row judges nothing. The fault now names ``gbw_settling_khz``, the 5 kHz at every
+   corner on which the settling before ready is budgeted.
 
 6 Layout
 --------

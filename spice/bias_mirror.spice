@@ -15,15 +15,17 @@
 *
 *   line   C (pF)  I (nA)  tau (us)  kick lands        waits for  budget (us)  wake (us)
 *   vbp    1.57     4.0    11        13 mV below       -            21          24
-*   vbn    0.65     2.4     8        20 mV above       vbp          37          36
-*   vbnc   0.41     2.4     5        25 mV above       vbp          33          29
-*   vbpc   0.48     2.4     6        36 mV above (*)   vbn          50          49
-*   vbg    3.18    16       6        0.17 V above      vbp, csr     36          43
-*   vqp    0.50     2.4     6        40 mV below       vbn          55          43
-*   vqn    3.87    87       1.3      at its level      vqp          45          22
-*   vqr    0.10     0.8     -        0.15 V above (*)  vqp          61          73
+*   vbn    0.65     2.4     8        20 mV above       vbp          37          38
+*   vbnc   0.41     2.4     5        25 mV above       vbp          33          28
+*   vbpc   0.48     2.4     6        36 mV above (*)   vbn          50          36
+*   vbg    3.18    19.2     5        0.17 V above      vbp, csr     36          42
+*   vqp    0.50     2.4     6        40 mV below       vbn          55          31
+*   vqn    3.87    87       1.3      at its level      vqp          45          52
+*   vqr    0.10     0.8     -        0.15 V above (*)  vqp          61          79
 *
 * (*) lands on the slow side and slews at C dV / I: 7 us for vbpc, 18 us for vqr.
+* The C and kick of vbp were worked out before the tail grew to 4.8 units, which added
+* about 32 um2 of gate on vbp, and its kick cap to 26 um square.
 * wake is the time from en to 1 % of the settled level in the wake bench, vbn
 * from the block bench.
 

@@ -4,9 +4,10 @@ if $point_ok = 0
   quit 1
 end
 
-* one decade from 10 Hz to 100 Hz, read at its ends, since meas does not read a noise analysis
+* one decade from 10 Hz to 100 Hz, read at its ends, since meas does not read a noise
+* analysis, with a summary at every point so that the plot keeps each device
 set plot_before = "$curplot"
-noise v(out) vin dec 10 10 100
+noise v(out) vin dec 10 10 100 1
 strcmp same_plot "$curplot" "$plot_before"
 if $same_plot = 0
   echo "the noise analysis made no plot"
@@ -20,4 +21,8 @@ let f_last = frequency[last]
 echo "f_last_hz = $&f_last"
 echo "vn_100hz_uv = $&vn_100hz_uv"
 echo "vn_10hz_uv = $&vn_10hz_uv"
+
+* every device's share, for scripts/noise_shares.py after the copy is gone
+set filetype=ascii
+write noise_devices.raw
 .endc

@@ -1,12 +1,13 @@
 # Bulk-driven rail-to-rail buffer on IHP SG13G2
 
 A hard-macro unity-gain buffer for the ECG path of a wearable chip, for a 0.55 to 0.65 V analog rail. At 0.6 V
-and 27 C it draws 63.9 nW and wakes from power-down with its output settled within 330 us and ready at 366 us,
+and 27 C it draws 68.5 nW and wakes from power-down with its output settled within 287 us and ready at 366 us,
 under a small sequencer in the 1.2 V domain, so that the front end can be duty-cycled between heartbeats
-(figures of the sign-off run of commit 0024abf, transistors with all five blocks extracted). Its input stage
+(figures of the sign-off run of commit 3f48835, transistors with all five blocks extracted). Its input stage
 drives sg13_lv PMOS pairs at their n-wells, split 1:2:2, and recycles their scaled currents through
 cross-connected NMOS mirrors into a folded cascode, which raises the weak bulk transconductance without added
-current. A class-AB output with a quasi-floating PMOS gate drives 5 pF. Every block is a hand-written SPICE
+current. A class-AB output with a quasi-floating PMOS gate drives 5 pF, compensated by a Miller capacitor
+with a nulling resistor. Every block is a hand-written SPICE
 subcircuit on the kit's devices, and every block is drawn from the kit's PCells and signed off on its own. The
 blocks are not yet assembled into one macro layout, so the wires between them are estimated loads.
 
@@ -23,17 +24,17 @@ The macro contains five leaf cells under the wrapper `buffer` (`spice/buffer.spi
                                    |   iref --> bias_mirror --> vbp vbg vbnc vbpc vqp vqn vqr vqg
                                    |
                                    |   inp, inn --> bd_input --sp,sn--> fc_load --x--> classab_out --> out (5 pF)
-                                   |                                                   ^   Cc (cmim)   |
+                                   |                                                   ^ Cc + Rz(rhigh)|
                                    |                                                   +---------------+
 ```
 
-The first stage has Gm = (3K + 2) gmb1, with gmb1 the bulk transconductance of the unit input device at 2 nA
+The first stage has Gm = (3K + 2) gmb1, with gmb1 the bulk transconductance of the unit input device at 2.4 nA
 and K the gain of each recycling mirror (derived in `spice/bd_input.spice`). The `model` bench takes it three
 ways at each corner, from the expression with the simulated gmb1 and K, from `.ac` and from `.noise`, and they
-agree within 0.6 % at tt (117.5, 117.0 and 116.9 nS, extracted, sign-off run of commit 0024abf). Planting a
+agree within 0.6 % at tt (136.3, 135.6 and 135.6 nS, extracted, sign-off run of commit 3f48835). Planting a
 swap of the two injection wells turns the expression into (3K - 2) gmb1, and the planted fault
-`swapped_injection_wells` then takes the loop's GBW to 3.63 kHz at ss_cold, below the 4 kHz limit (its fault
-run in the same sign-off run).
+`swapped_injection_wells` then takes the loop's GBW to 4.21 kHz at ss_cold, below the 5 kHz on which the
+settling before `ready` is budgeted (row `gbw_settling_khz`, its fault run in the same sign-off run).
 
 The output's PMOS gate `gp` takes its DC level from `vqp` through a pseudo-resistor whose gate sits on `vqr`,
 one VSG of a wide PMOS replica below `vqp`. Its conductance therefore follows `iref` (0.45 nS at ss_cold, 2.5
@@ -47,7 +48,7 @@ capacitor on `en_a` or `en_ab` and then trimmed by its replica.
 The datasheet, `doc/datasheet.rst`, gives every row of the specification with its least, typical and greatest
 figure over the corners, the wake-up timing, the model's agreement with the transistors and the sequencer's
 figures, each from a named run. Its table and plots are written by `make datasheet` from the folder of a
-`signoff run`. All figures there come from the sign-off run of commit 0024abf, with all five blocks extracted
+`signoff run`. All figures there come from the sign-off run of commit 3f48835, with all five blocks extracted
 from their layouts (capacitance only).
 
 Every row of the specification is met at each of the five corners. The open items are listed in
@@ -55,11 +56,13 @@ Every row of the specification is met at each of the five corners. The open item
 attempts: the start-up row of the buffer and the start-up row of the drawn `bias_mirror`, because `vqn` sits
 1.6 % above its settled level through `init`, and the output resistance of the drawn `fc_load`, because `x`
 sits 13 mV below its window. Raising `x` met that row but cost the input range 9 dB at the same corner
-(`signoff/attempts/fc_load_rout_gohm_3.txt`). The two stretch rows of noise and input range miss at ff_hot.
-The output settles before `ready` at every corner. Every planted fault is caught: `swapped_injection_wells`
-and `inverted_recycling_ratio` in the circuit's transistor rows, `miller_cap_long_side` (the Miller capacitor
-drawn ten times too long) in the model's GBW, `swapped_injection_taps` in the layout's LVS and `ready_early`
-in the sequencer's testbench.
+(`signoff/attempts/fc_load_rout_gohm_3.txt`). Both stretch rows are met at every corner, with 2.94 uV/rtHz of
+noise and 44.5 dB of least gain over the input range at ff_hot. The phase margin is 66.3 deg or more at every
+corner and in every one of 30 mismatch samples, and the output settles at least 68 us before `ready` at every
+corner. Rows of the project's own hold the two at 60 deg and 40 us. Every planted fault is caught:
+`swapped_injection_wells` and `inverted_recycling_ratio` in the circuit's transistor rows,
+`miller_cap_long_side` (the Miller capacitor drawn ten times too long) in the model's GBW,
+`swapped_injection_taps` in the layout's LVS and `ready_early` in the sequencer's testbench.
 
 The loop benches (`ac`, `noise`, `cmr`) wake the buffer from power-down first, and search their operating point
 from the state that the wake-up reaches, because a search from the simulator's default start settled on
