@@ -39,9 +39,6 @@ shell sh $ROOT/benches/include/loop_point.sh $ROOT/benches/include/loop_check.ct
 source loop_point.cir
 remcirc
 shell rm -f loop.cir loop_point.cir
-
-* each block's share of the noise at 100 Hz
-shell python3 $ROOT/scripts/noise_shares.py noise_devices.raw
 .endc
 
 .end

@@ -2,7 +2,8 @@
 #------------------------------------------------------------------------------
 # noise_shares.py  share of each block in the input noise at 100 Hz
 #------------------------------------------------------------------------------
-"""Reads the ascii noise plot that benches/include/noise_point.ctl writes and
+"""Runs after the noise bench as its post script. Reads the ascii noise plot that
+benches/include/noise_point.ctl writes into $SIGNOFF_DIR (or the path given) and
 prints, for each block of buffer_core, the input-referred noise at the last
 frequency and its share of the total power, as share_BLOCK_uv and
 share_BLOCK_pct. Every device total is an onoise_ vector whose last name
@@ -10,6 +11,7 @@ field is a kit model (a MOSFET) or a diode or resistor without a suffix.
 """
 
 import collections
+import os
 import sys
 
 MODELS = ("nsg13_lv_nmos", "nsg13_lv_pmos", "nsg13_hv_nmos", "nsg13_hv_pmos")
@@ -57,7 +59,7 @@ def main(path):
     try:
         power = shares(read_plot(path))
     except (OSError, ValueError, KeyError, StopIteration) as error:
-        print(f"noise_shares_error = {error}")
+        print(f"noise_shares: {error}", file=sys.stderr)
         return 1
     total = sum(power.values())
     for block in sorted(power, key=power.get, reverse=True):
@@ -67,4 +69,8 @@ def main(path):
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1]))
+    if len(sys.argv) > 1:
+        plot_path = sys.argv[1]
+    else:
+        plot_path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "noise_devices.raw")
+    sys.exit(main(plot_path))

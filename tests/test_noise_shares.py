@@ -46,7 +46,12 @@ def test_plot_without_devices_is_an_error(tmp_path, capsys):
     path = str(tmp_path / "noise.raw")
     write_plot(path, {"inoise_spectrum": 1e-6})
     assert noise_shares.main(path) == 1
-    assert "noise_shares_error" in capsys.readouterr().out
+    captured = capsys.readouterr()
+    assert "no device noise" in captured.err and captured.out == ""
+
+
+def test_missing_plot_is_an_error(tmp_path):
+    assert noise_shares.main(str(tmp_path / "absent.raw")) == 1
 
 
 def test_short_plot_is_an_error(tmp_path):

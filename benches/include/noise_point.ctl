@@ -22,7 +22,7 @@ echo "f_last_hz = $&f_last"
 echo "vn_100hz_uv = $&vn_100hz_uv"
 echo "vn_10hz_uv = $&vn_10hz_uv"
 
-* every device's share, for scripts/noise_shares.py after the copy is gone
+* every device's noise, for the bench's post script scripts/noise_shares.py
 set filetype=ascii
 write noise_devices.raw
 .endc

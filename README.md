@@ -123,7 +123,7 @@ within 0.55 to 0.65 V and drop it before `vdda` leaves that range.
 | `flow/` | the sequencer through the kit's stock OpenROAD flow, the script of the `flow` bench |
 | `model/` | the Verilog-A model of the buffer |
 | `benches/` | one ngspice deck a bench, the shared surroundings in `benches/include/`, block benches in `benches/blocks/`, the model bench's decks in `benches/model/` |
-| `scripts/` | the wake measurement, the kit rule script (LU.b and the wide-line spacing), the block benches' corners, the model's fit, bench and records, the datasheet's table and plots |
+| `scripts/` | the wake measurement, the noise shares, the kit rule script (LU.b and the wide-line spacing), the block benches' corners, the model's fit, bench and records, the datasheet's table and plots |
 | `signoff/` | the buffer's configuration, one configuration a drawn block, the locked limits, the records of the out-of-reach rows and the pending list |
 | `tests/` | tests of the measurement, rule, fit and testbench scripts, planted faults in `tests/faults/`, the ECG-like record input in `tests/cases/` |
 | `doc/` | the datasheet and its plots, the design review's table, the design failures met on the way, the crossings, the model's records |
