@@ -35,26 +35,41 @@ test: pytest signoff kit-rules
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# every configuration in signoff/, the locked limits aside
+# every configuration in signoff/, the locked limits aside. All run side by side, each into
+# its own log, and the logs are printed with the buffer's last.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+ORDER   := $(filter-out $(CONFIG),$(CONFIGS)) $(CONFIG)
+LOGS    := build/signoff-logs
 
 signoff: rtl layout
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p $(LOGS); status=0; \
+	for config in $(ORDER); do \
+	    name=$$(basename $$config .toml); rm -f $(LOGS)/$$name.status; \
+	    (signoff run $$config > $(LOGS)/$$name.log 2>&1; echo $$? > $(LOGS)/$$name.status) & \
+	done; wait; \
+	for config in $(ORDER); do \
+	    name=$$(basename $$config .toml); cat $(LOGS)/$$name.log; \
+	    [ "$$(cat $(LOGS)/$$name.status 2>/dev/null)" = 0 ] || { echo "$$config: no verdict or a failure"; status=1; }; \
+	done; exit $$status
 
 # ---- Drawn cells ----
 
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
-DRAWN          := $(filter-out plot_layout cell_tools,$(notdir $(basename $(wildcard layout/*.py))))
+CELLS          := $(filter-out plot_layout cell_tools buffer write_lef,$(notdir $(basename $(wildcard layout/*.py))))
+DRAWN          := $(CELLS) buffer
 GDS            := $(DRAWN:%=build/gds/%.gds)
+LEF            := build/lef/buffer.lef
 
 # The kit's PCell library writes its modules under fixed names in the temporary
 # directory, so every KLayout run gets a directory of its own.
 KLAYOUT_RUN = tmp=$$(mktemp -d) && TMPDIR=$$tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
+# the cells first, then the macro that places them, then its abstract
 layout:
 	@for cell in $(DRAWN); do \
 	    $(KLAYOUT_RUN) klayout -zz -r layout/$$cell.py || exit 1; rm -rf $$tmp; \
 	done
+	$(KLAYOUT_PYTHON) layout/write_lef.py build/gds/buffer.gds $(LEF)
 
 layout-png: layout
 	@for cell in $(DRAWN); do \

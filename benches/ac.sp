@@ -24,7 +24,7 @@ but ut 0 v = 8.617333e-5 * (temper + 273.15)
 btemp temp_c 0 v = temper
 
 .control
-set well_buffers = ( xdut.xbuffer.xcore )
+set well_buffers = ( xdut )
 .endc
 .include $ROOT/benches/include/well_start.ctl
 

@@ -23,20 +23,26 @@ xsin   init_ab init   0      0      sg13_hv_nmos w=0.3u l=1u
 *------------------------------------------------------------------------------
 * Bias replicas from iref
 *------------------------------------------------------------------------------
-* vqp: MPO replica, 3 in series, 0.6 iref in all
+* vqp: MPO replica, two stacks of 3 in series, 0.6 iref in all
 xrqpa  rp1    vqp    vdda   vdda   sg13_lv_pmos w=0.5u l=0.5u
 xrqpb  rp2    vqp    rp1    vdda   sg13_lv_pmos w=0.5u l=0.5u
 xrqpc  vqp    vqp    rp2    vdda   sg13_lv_pmos w=0.5u l=0.5u
+xrqpd  rp3    vqp    vdda   vdda   sg13_lv_pmos w=0.5u l=0.5u
+xrqpe  rp4    vqp    rp3    vdda   sg13_lv_pmos w=0.5u l=0.5u
+xrqpf  vqp    vqp    rp4    vdda   sg13_lv_pmos w=0.5u l=0.5u
 iqp    vqp    0      {0.4*iref}
 
 * vqr: wide PMOS diode under vqp with the other 0.2 iref
 xrqr   vqr    vqr    vqp    vqp    sg13_lv_pmos w=40u l=1u ng=8
 iqr    vqr    0      {0.2*iref}
 
-* vqn: MPO replica on vqp into the 12-stack MNO replica
+* vqn: MPO replica on vqp, two stacks, into the 12-stack MNO replica
 xsqna  sq1    vqp    vdda   vdda   sg13_lv_pmos w=0.5u l=0.5u
 xsqnb  sq2    vqp    sq1    vdda   sg13_lv_pmos w=0.5u l=0.5u
 xsqnc  vqn    vqp    sq2    vdda   sg13_lv_pmos w=0.5u l=0.5u
+xsqnd  sq3    vqp    vdda   vdda   sg13_lv_pmos w=0.5u l=0.5u
+xsqne  sq4    vqp    sq3    vdda   sg13_lv_pmos w=0.5u l=0.5u
+xsqnf  vqn    vqp    sq4    vdda   sg13_lv_pmos w=0.5u l=0.5u
 xrqn01 vqn    vqn    rq1    0      sg13_lv_nmos w=0.2u l=10u
 xrqn02 rq1    vqn    rq2    0      sg13_lv_nmos w=0.2u l=10u
 xrqn03 rq2    vqn    rq3    0      sg13_lv_nmos w=0.2u l=10u

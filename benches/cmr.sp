@@ -21,7 +21,7 @@ vtest inn out 0 ac 1
 btemp temp_c 0 v = temper
 
 .control
-set well_buffers = ( xdut.xbuffer.xcore )
+set well_buffers = ( xdut )
 .endc
 .include $ROOT/benches/include/well_start.ctl
 

@@ -18,7 +18,7 @@ rin in_src inp 100k
 xdut vdda 0 inp out out en init vddd buffer_loaded
 
 .control
-set well_buffers = ( xdut.xbuffer.xcore )
+set well_buffers = ( xdut )
 .endc
 .include $ROOT/benches/include/well_start.ctl
 

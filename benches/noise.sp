@@ -18,7 +18,7 @@ xdut vdda 0 inp out out en init vddd buffer_loaded
 btemp temp_c 0 v = temper
 
 .control
-set well_buffers = ( xdut.xbuffer.xcore )
+set well_buffers = ( xdut )
 .endc
 .include $ROOT/benches/include/well_start.ctl
 

@@ -465,3 +465,85 @@ Each note gives what was seen, its cause and the fix. The runs named are the blo
    With the boost diode fingers at 0.205 um (6.8), LVS found the outer diffusion of each of its elements
    as a net of one device terminal, not joined to the pin wire drawn onto it, while the same script passed
    at 0.2 um. The cause inside the PCell was not traced, and the size was not kept.
+
+7 Macro assembly
+----------------
+
+7.1 A column that took another pin's only exit
+   At the east end of ``classab_out`` seven pins (en, vqg, x, vqn, vqp, en_ab and vqr) lie within 8 um, and
+   each column runs to the cell's edge, so the seven must stand a pitch apart across the group. Searched one
+   by one from their own preferred places, vqg took the only place where en could leave, 0.3 um clear of x's
+   via stack to Cq. In ``fc_load`` the column of sp blocked the 0.3 um pad of init in the same way. The
+   seven columns are now planned a pitch apart in the table of ``layout/buffer.py``, in the one order that
+   fits every pin's wire, and sp leaves 6 um east of init.
+
+7.2 Probes into a cell on the flat extraction
+   ``ac`` failed on the assembled macro with "RHS invalid" on ``xdut.xbuffer.xinput.cs``. The macro is
+   extracted flat, and a net inside a cell is named INSTANCE_NET there, so the benches now probe
+   ``xinput_cs`` and ``xoutput_gp``.
+
+7.3 Supply current by block
+   With one ``vdda`` pin the ``pd`` bench can no longer take the current of each block apart. It measures
+   the macro's current, and the datasheet's plot is the supply current through the fall of ``en`` at
+   ff_hot instead of a bar for each block.
+
+7.4 Noise shares on the flat extraction
+   On the extracted macro the ``noise`` bench booked 100 % of the noise to the well diodes, because every
+   device's name is renumbered and no longer names its block. ``scripts/noise_shares.py`` now matches each
+   extracted device to a device of the schematic by model, length and nets, with drain and source in
+   either order, and fails on a device that matches none or several blocks. The dummies at the ends of
+   matched rows and the extraction's ties of floating nets are booked apart. At ff_hot the shares are the
+   same as on the separate blocks (75.5 % input stage, 24.1 % summing load).
+
+7.5 Well diodes outside the macro
+   LVS compares the macro with ``spice/buffer.spice``, which may hold nothing that the layout cannot have,
+   so the well junctions of the inputs and of the pseudo-resistor moved into the benches' surroundings,
+   the latter on ``vqp`` inside the macro by its net's name. The model's loop would then have counted the
+   input wells twice, because the model's fit holds their capacitance, so the model's decks use a wrapper
+   without them (``model_loaded``).
+
+7.6 The start-up figure read vqr inside the edge of init
+   On the assembled macro the start-up margin at ss_cold fell from 43.0 to -0.1 us, with vqr the line that
+   missed. vqr (45.4 mV, a band of 0.45 mV) had been within its band for 43 us, but the reset switches'
+   charge moves x, gp, vqp and vqr within the 5 ns fall of init, and at the 90 % point of that fall, where
+   the lines were read, vqr was already 0.66 mV low (0.46 mV on the separate blocks, where it passed by
+   0.01 mV). The lines and the reset errors are now read at the 99 % point of the fall, before the switches
+   move, and the margin at ss_cold is 44.0 us. The edge's own kick is measured by the ``coupling`` bench of
+   the macro's configuration. At ff_hot vqn still enters its band only as init falls (-0.003 us), which is
+   the out-of-reach row of ``signoff/pending``.
+
+7.7 Both supply pins at one place
+   The first abstract put the ``vdda`` pin (Metal4) and the ``vssa`` pin (Metal3) on the same 2 um of the
+   west edge. The two are now 4 um pins 4 um apart.
+
+7.8 The coupling bench at one frequency
+   The coupling of an edge was first to be read from ``.ac`` at 100 kHz, above the loop's GBW. The zero of
+   Cc with the nulling resistor sits near 47 kHz, so x is held by the resistor there and its response to
+   ``init`` still rose with frequency (1.45 mV at 10 kHz, 4.3 mV at 100 kHz, 11.8 mV at 316 kHz, scaled
+   to the full edge). No single frequency stands for an edge, so the bench applies a 5 ns step at each pin
+   and reads the spike within 1 us and what is left from 2 to 40 us.
+
+7.9 Power over the mismatch samples
+   On the whole extracted macro the row of the project's own that holds the power at 75 nW in every one of
+   30 mismatch samples at tt missed at 76.5 nW (sample 4; mean 69.4 nW, sigma 3.1 nW), and the schematic
+   gave 65.0 to 79.0 nW. The spread came from the class-AB current: MPO, four units of 0.5 um, took up to
+   12 nA more than its replica of one stack of three units implied. Three changes were tried on a copy of
+   the schematic: MPO and replicas at 1 um length (81.7 nW at worst, 71.6 nW typical), MPO at 1.8 um width
+   (77.9 nW at worst), and MPO of eight units facing a replica of two stacks (61.3 to 68.9 nW). The last was
+   kept: MPO is 4 um in eight fingers, and the vqp replica, the MPO replica of vqn and the replicas of vqg
+   each have twice their units, at half the density. On the macro the power over the 30 samples is 63.1 to
+   72.9 nW, sigma 2.26 nW (``signoff sim signoff/buffer.toml power --corner tt --samples 30``).
+
+7.10 Boost fingers of 1 um
+   With the replicas at half their density the boost copies of vqn were first kept at 36 fingers of 1 um,
+   so as not to double their array. A finger of 1 um has a density of its own, and vqn sat 2.5 mV (0.9 %)
+   below its settled level through init at tt, so it entered its band only as init fell (121.7 us against
+   102 in ``signoff run signoff/bias_mirror.toml``, 122.0 us at sf). The boost is now 72 fingers of 0.5 um
+   like the replicas, and the row gives 69.6 to 86.0 us at every corner but ff_hot, the row already out of
+   reach there. The bias mirror grew from 209.0 to 230.6 um wide and still fits under the input stage.
+
+7.11 A column's via beside the cell's own
+   After the bias mirror grew, six of its pins left it at points where the pin's wire already had the
+   cell's own Via2 to a Metal3 trunk, 0.025 um away, and the two vias merged into a shape that the kit's
+   V2.a refuses. Moved 0.45 um aside, the new column left a 0.17 um notch to the trunk (M3.b). A column
+   that meets a via of the cell on its pin's wire now starts on that via.

@@ -38,8 +38,13 @@ SIZES = {
     "xrqpa":  ("0.5u",  "0.5u", 1),
     "xrqpb":  ("0.5u",  "0.5u", 1),
     "xrqpc":  ("0.5u",  "0.5u", 1),
+    "xrqpd":  ("0.5u",  "0.5u", 1),
+    "xrqpe":  ("0.5u",  "0.5u", 1),
+    "xrqpf":  ("0.5u",  "0.5u", 1),
     "xcrp1":  ("0.3u",  "0.5u", 1),
     "xcrp2":  ("0.3u",  "0.5u", 1),
+    "xcrp3":  ("0.3u",  "0.5u", 1),
+    "xcrp4":  ("0.3u",  "0.5u", 1),
     "xkqpa":  ("0.3u",  "10u",  2),
     "xkqpb":  ("0.3u",  "10u",  2),
     "xkqpc":  ("0.3u",  "10u",  2),
@@ -50,8 +55,13 @@ SIZES = {
     "xsqna":  ("0.5u",  "0.5u", 1),
     "xsqnb":  ("0.5u",  "0.5u", 1),
     "xsqnc":  ("0.5u",  "0.5u", 1),
+    "xsqnd":  ("0.5u",  "0.5u", 1),
+    "xsqne":  ("0.5u",  "0.5u", 1),
+    "xsqnf":  ("0.5u",  "0.5u", 1),
     "xcsq1":  ("0.3u",  "0.5u", 1),
     "xcsq2":  ("0.3u",  "0.5u", 1),
+    "xcsq3":  ("0.3u",  "0.5u", 1),
+    "xcsq4":  ("0.3u",  "0.5u", 1),
     "xrqn01": ("0.2u",  "10u",  1),
     "xrqn02": ("0.2u",  "10u",  1),
     "xrqn03": ("0.2u",  "10u",  1),
@@ -77,9 +87,9 @@ SIZES = {
     "xbgd":   ("9.6u",  "10u",  16),
     "xbge":   ("9.6u",  "10u",  16),
     "xwbg":   ("0.3u",  "0.5u", 1),
-    "xgqa":   ("3u",    "0.5u", 6),
-    "xgqb":   ("3u",    "0.5u", 6),
-    "xgqc":   ("3u",    "0.5u", 6),
+    "xgqa":   ("6u",    "0.5u", 12),
+    "xgqb":   ("6u",    "0.5u", 12),
+    "xgqc":   ("6u",    "0.5u", 12),
     "xcgq1":  ("0.3u",  "0.5u", 1),
     "xcgq2":  ("0.3u",  "0.5u", 1),
     "xcgq3":  ("0.3u",  "0.5u", 1),
@@ -89,9 +99,9 @@ SIZES = {
     "xgkc":   ("2.55u", "10u",  17),
     "xwgk":   ("0.3u",  "0.5u", 1),
     "xgt":    ("0.3u",  "0.5u", 1),
-    "xbsqa":  ("18u",   "0.5u", 36),
-    "xbsqb":  ("18u",   "0.5u", 36),
-    "xbsqc":  ("18u",   "0.5u", 36),
+    "xbsqa":  ("36u",   "0.5u", 72),
+    "xbsqb":  ("36u",   "0.5u", 72),
+    "xbsqc":  ("36u",   "0.5u", 72),
     "xcbs1":  ("0.3u",  "0.5u", 1),
     "xcbs2":  ("0.3u",  "0.5u", 1),
     "xcbs3":  ("0.3u",  "0.5u", 1),
@@ -125,22 +135,24 @@ PCELL = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "sg13_hv_nmos": "nmosHV
 # Series stacks, drain end first. Each column of an array is one finger of
 # every device of its stack, drawn as one chain with shared diffusion.
 STACKS = {
-    "rbn": ["xrbna", "xrbnb", "xrbnc"],
-    "kpc": ["xkpca", "xkpcb", "xkpcc"],
-    "kqp": ["xkqpa", "xkqpb", "xkqpc"],
-    "kqr": ["xkqra", "xkqrb", "xkqrc"],
-    "gk":  ["xgka", "xgkb", "xgkc"],
-    "rg":  ["xrga", "xrgb", "xrgc", "xrgd", "xrge"],
-    "bg":  ["xbga", "xbgb", "xbgc", "xbgd", "xbge"],
-    "rqp": ["xrqpc", "xrqpb", "xrqpa"],
-    "sqn": ["xsqnc", "xsqnb", "xsqna"],
-    "bsq": ["xbsqc", "xbsqb", "xbsqa"],
-    "gq":  ["xgqc", "xgqb", "xgqa"],
-    "ref": ["xmref"],
-    "sg":  ["xsg"],
-    "snc": ["xsnc"],
-    "sbn": ["xsbn"],
-    "bsg": ["xbsg"],
+    "rbn":  ["xrbna", "xrbnb", "xrbnc"],
+    "kpc":  ["xkpca", "xkpcb", "xkpcc"],
+    "kqp":  ["xkqpa", "xkqpb", "xkqpc"],
+    "kqr":  ["xkqra", "xkqrb", "xkqrc"],
+    "gk":   ["xgka", "xgkb", "xgkc"],
+    "rg":   ["xrga", "xrgb", "xrgc", "xrgd", "xrge"],
+    "bg":   ["xbga", "xbgb", "xbgc", "xbgd", "xbge"],
+    "rqp":  ["xrqpc", "xrqpb", "xrqpa"],
+    "rqp2": ["xrqpf", "xrqpe", "xrqpd"],
+    "sqn":  ["xsqnc", "xsqnb", "xsqna"],
+    "sqn2": ["xsqnf", "xsqne", "xsqnd"],
+    "bsq":  ["xbsqc", "xbsqb", "xbsqa"],
+    "gq":   ["xgqc", "xgqb", "xgqa"],
+    "ref":  ["xmref"],
+    "sg":   ["xsg"],
+    "snc":  ["xsnc"],
+    "sbn":  ["xsbn"],
+    "bsg":  ["xbsg"],
 }
 
 # one column per unit, the units of each line interdigitated
@@ -149,22 +161,22 @@ VBN_ARRAY = ["gk", "gk", "kpc", "gk", "gk", "rbn", "gk", "kqp", "gk", "gk", "gk"
 VBG_ARRAY = ["bg", "bg", "rg", "bg", "bg", "bg", "bg", "rg", "bg", "bg",
              "bg", "bg", "rg", "bg", "bg", "bg", "bg", "rg", "bg", "bg"]
 VBP_ARRAY = ["bsg", "snc", "bsg", "ref", "sg", "bsg", "sbn", "bsg"]
-VQP_ARRAY = ["bsq"] * 18 + ["rqp", "sqn"] + ["bsq"] * 18
-VQG_ARRAY = ["gq"] * 6
+VQP_ARRAY = ["bsq"] * 36 + ["rqp", "sqn", "sqn2", "rqp2"] + ["bsq"] * 36
+VQG_ARRAY = ["gq"] * 12
 
 # Finger rows: one device name per finger, neighbours share a diffusion.
 PAIR_ROW = ["xbgp", "xbgp", "xbgp", "xbgp", "xrgp", "xrgp", "xbgp", "xbgp", "xbgp", "xbgp"]
 RQN_ROW = ["xrqn%02d" % k for k in range(1, 13)]
 
-# The output-pair replicas (xrqp, xsqn, xrqn, and the boost copies xbsq and
+# The output-pair replicas (xrqp, xsqn, each two stacks, xrqn, and the boost copies xbsq and
 # xbrq) sit in the two bottom rows, so the south edge faces classab_out.
 ROWS = [
     [("fingers", ["xbrq"]), ("fingers", RQN_ROW), ("fingers", ["xbrq", "xbrq"]),
      ("fingers", ["xwsq", "xwrq"]), ("fingers", ["xcqn", "xcnc"])],
-    [("columns", VQP_ARRAY), ("fingers", ["xcrp1", "xcrp2"]), ("fingers", ["xcsq1", "xcsq2"]),
-     ("fingers", ["xcbs1", "xcbs2"]), ("fingers", ["xcbs3", "xcqp"]), ("fingers", ["xgt"]),
-     ("columns", VQG_ARRAY), ("fingers", ["xcgq1", "xcgq2"]), ("fingers", ["xcgq3", "xcqr"]),
-     ("fingers", ["xrqr"] * 8)],
+    [("columns", VQP_ARRAY), ("fingers", ["xcrp1", "xcrp2"]), ("fingers", ["xcrp3", "xcrp4"]),
+     ("fingers", ["xcsq1", "xcsq2"]), ("fingers", ["xcsq3", "xcsq4"]), ("fingers", ["xcbs1", "xcbs2"]),
+     ("fingers", ["xcbs3", "xcqp"]), ("fingers", ["xgt"]), ("columns", VQG_ARRAY),
+     ("fingers", ["xcgq1", "xcgq2"]), ("fingers", ["xcgq3", "xcqr"]), ("fingers", ["xrqr"] * 8)],
     [("columns", VBN_ARRAY), ("columns", VBG_ARRAY), ("fingers", ["xrnc"]),
      ("fingers", ["xwgq", "xwgk"]), ("fingers", ["xwbgp", "xwbg"]), ("fingers", ["xsd"]),
      ("fingers", ["xgf"]), ("fingers", ["xkpcs"]), ("fingers", ["xcbn"])],
@@ -175,7 +187,7 @@ ROWS = [
 # Capacitors stand on the floor of a row, from the end of the element named by
 # its index, and take their plates down to the channel below the row.
 ROW_CAPS = {
-    1: (9, ["xtqp", "xtbn", "xtnc"]),
+    1: (11, ["xtqp", "xtbn", "xtnc"]),
     2: (1, ["xtqn", "xtqg", "xtbp", "xtpc"]),
 }
 
@@ -282,6 +294,9 @@ def rect(layer, x1, y1, x2, y2):
 
 
 def square(layer, x, y, size):
+    # The centre is snapped before the edges. Edges snapped apart can round a cut
+    # to 0.165 um, which the rule deck reads as a contact bar.
+    x, y = snap(x), snap(y)
     rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
@@ -738,7 +753,10 @@ for net in unused:
 # M3 trunks join the tracks of a net in several channels
 #------------------------------------------------------------------------------
 # Control trunks are placed first, two pitches from every other trunk and three from the
-# other group of control lines.
+# other group of control lines. After init vqg is held only by its tie to vqp, so its
+# trunk keeps eight pitches from the init lines. At two pitches the fall of init left
+# vqg 2.3 mV low for the rest of the run at ss_cold, outside its 1 % band.
+QUIET = {"vqg": 8}
 taken = [(stub, None) for stub in stubs]
 crossing = {}
 for channel in channels:
@@ -756,6 +774,10 @@ for net in sorted(crossing, key=lambda n: (n not in CONTROLS, -len(crossing[n]),
         for other, kind in taken:
             if not kind or GROUPS.get(kind) == GROUPS.get(net):
                 apart = TRUNK
+            elif GROUPS.get(kind) == "init" and net in QUIET:
+                apart = QUIET[net] * TRUNK
+            elif GROUPS.get(net) == "init" and kind in QUIET:
+                apart = QUIET[kind] * TRUNK
             elif kind in CONTROLS and net in CONTROLS:
                 apart = 3 * TRUNK
             else:

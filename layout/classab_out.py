@@ -16,7 +16,7 @@ import cell_tools  # noqa: E402
 DEVICES = {
     # device  PCell     w       l       ng  drain  gate      source  body
     "XMNO": ("nmos",   "0.2u", "10u",  1,  "out", "x",       "vssa", "vssa"),
-    "XMPO": ("pmos",   "2u",   "0.5u", 4,  "out", "gp",      "vdda", "vdda"),
+    "XMPO": ("pmos",   "4u",   "0.5u", 8,  "out", "gp",      "vdda", "vdda"),
     "XMR":  ("pmos",   "0.5u", "1u",   1,  "gp",  "vqr",     "vqp",  "vqp"),
     "XMGN": ("nmosHV", "0.3u", "0.5u", 1,  "gp",  "init",    "vqg",  "vssa"),
     "XMGP": ("pmos",   "0.3u", "0.5u", 1,  "gp",  "init_ab", "vqg",  "vdda"),
@@ -49,9 +49,9 @@ PORTS = "vdda vssa x out vqp vqn vqr en en_ab init init_ab vqg".split()
 #------------------------------------------------------------------------------
 # left edge of each device's Activ
 PMOS_ROW = {"XMDL": 18.0, "XMDH": 24.7, "XMCB": 31.4, "XMCM": 33.4, "XMCT": 35.4,
-            "XMDS": 37.4, "XMPO": 39.6, "XMGE": 44.4, "XMGP": 46.4, "XMR": 50.5}
-NMOS_ROW = {"XMDN": 19.0, "XMPC": 30.0, "XMNO": 35.0, "XMGN": 46.4, "XMXI": 48.4,
-            "XMXE": 50.4}
+            "XMDS": 37.4, "XMPO": 39.6, "XMGE": 47.92, "XMGP": 49.92, "XMR": 54.02}
+NMOS_ROW = {"XMDN": 19.0, "XMPC": 30.0, "XMNO": 38.52, "XMGN": 49.92, "XMXI": 51.92,
+            "XMXE": 53.92}
 VDDA_WELL = ["XMCB", "XMCM", "XMCT", "XMDS", "XMPO", "XMGE", "XMGP"]
 GATE_AT = {"XMNO": 8.9}     # contact along the 10 um gate, clear of the PMOS drops above
 
@@ -67,7 +67,7 @@ VDDA_TAP    = 14.2            # bottom of the vdda rail's taps
 VSSA_TAP    = -6.0            # bottom of the vssa rail's taps
 CC_AT       = (0.6, -5.5)     # lower left of each MIM, over the rows
 CQ_AT       = (44.0, -5.5)
-FEED_X      = {"x": 45.5, "gp": 41.6}
+FEED_X      = {"x": 49.02, "gp": 41.6}
 BRIDGE_Y    = 10.0            # bottom of the TopVia1 tab from Cc to Cq
 RZ_AT       = (1.2, -4.4)     # lower left of the first resistor's body, under Cc
 RZ_PITCH    = 1.1

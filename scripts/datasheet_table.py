@@ -21,7 +21,7 @@ CONFIG = "signoff/buffer.toml"
 
 # ---- Parameter names and sources ----
 
-TRANSISTORS = "transistors, all five blocks extracted"
+TRANSISTORS = "transistors, whole macro extracted"
 ROWS = {
     "power_nw":                 ("Analog-supply power, enabled and settled", TRANSISTORS),
     "power_mismatch_nw":        ("Analog-supply power, 30 mismatch samples", TRANSISTORS),

@@ -132,15 +132,15 @@ def probe_fields(netlist_text, instance="xin"):
 
 
 def well_lines(net="inp"):
-    """The macro's well diodes of one input, from the wrapper, to ground."""
+    """The macro's well diodes of one input, from the bench harness, to ground."""
     lines = []
-    with open(os.path.join(ROOT, "spice", "buffer.spice")) as handle:
+    with open(os.path.join(ROOT, "benches", "include", "harness.spice")) as handle:
         for line in handle:
             words = line.split("$")[0].split()
             if len(words) >= 4 and words[3].lower() == "ddnwpsub" and words[1] == net:
                 lines.append(" ".join([words[0], net, "0", "ddnwpsub"] + words[4:]))
     if not lines:
-        raise BenchError(f"no well diode of {net} in spice/buffer.spice")
+        raise BenchError(f"no well diode of {net} in benches/include/harness.spice")
     return "\n".join(lines)
 
 
@@ -205,10 +205,13 @@ def run_blocks(corner, netlist_text):
 # Loops
 #------------------------------------------------------------------------------
 
-def transistor_loop(corner):
-    """benches/ac.sp as it is, with the header, netlist and standard cells."""
+def transistor_loop(corner, netlist_text):
+    """benches/ac.sp on the whole extracted macro, with the header and standard cells.
+    The netlist holds the macro, so the deck's own schematic of buffer is left out."""
+    if not re.search(r"^\.subckt\s+buffer\s", netlist_text, re.IGNORECASE | re.MULTILINE):
+        raise BenchError("the netlist holds no extracted buffer")
     with open(os.path.join(ROOT, "benches", "ac.sp")) as handle:
-        lines = handle.read().splitlines()
+        lines = [line for line in handle.read().splitlines() if "spice/buffer.spice" not in line]
     deck = "\n".join(["* model transistor loop: benches/ac.sp at this corner", corner.includes()]
                      + lines[1:]).replace("$ROOT", ROOT)
     path = os.path.join(corner.folder, "loop_transistors.sp")
@@ -295,7 +298,7 @@ def main():
             print(f"{name} = {params[name]:.6e}")
 
         osdi = compile_model(corner.folder)
-        transistors = transistor_loop(corner)
+        transistors = transistor_loop(corner, netlist_text)
         model = model_loop(corner, osdi, card)
     except (BenchError, FitError, OSError) as error:
         print(f"model bench failed: {error}")

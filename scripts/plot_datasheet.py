@@ -83,7 +83,7 @@ def plot_loop(run, out):
     for axis in (gain_axis, phase_axis):
         axis.grid(True, which="both", linewidth=0.3)
     gain_axis.set_title("Loop gain of the follower, 5 pF load")
-    caption(figure, run, "ac bench, all blocks extracted")
+    caption(figure, run, "ac bench, whole macro extracted")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(os.path.join(out, "loop_gain.png"), dpi=DPI)
     plt.close(figure)
@@ -128,7 +128,7 @@ def plot_wake(run, out):
     logic_axis.set_yticks([])
     logic_axis.set_xlabel("time from en_req (us)")
     analog_axis.set_title("First wake-up with the sequencer at tt")
-    caption(figure, run, "wake bench, all blocks extracted")
+    caption(figure, run, "wake bench, whole macro extracted")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(os.path.join(out, "wake.png"), dpi=DPI)
     plt.close(figure)
@@ -147,26 +147,31 @@ def plot_offset(run, out):
     axis.set_ylabel("samples")
     axis.set_title(f"Offset at tt, {len(offsets)} mismatch samples, sigma {offsets.std(ddof=1):.2f} mV")
     axis.grid(True, linewidth=0.3)
-    caption(figure, run, "offset bench, all blocks extracted")
+    caption(figure, run, "offset bench, whole macro extracted")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(os.path.join(out, "offset_histogram.png"), dpi=DPI)
     plt.close(figure)
 
 
-# ---- Power-down current by block ----
+# ---- Supply current into power-down ----
 
 def plot_pd(run, out):
-    log = os.path.join(bench_dir(run, "pd", "ff_hot"), "run.log")
-    blocks = ("bias", "input", "load", "output", "shift")
-    currents = [figure_from_log(log, f"i_{block}_na") for block in blocks]
-    total = figure_from_log(log, "i_vdda_na")
+    folder = bench_dir(run, "pd", "ff_hot")
+    total = figure_from_log(os.path.join(folder, "run.log"), "i_vdda_na")
+    path = os.path.join(folder, "pd_current.dat")
+    try:
+        data = np.loadtxt(path)
+    except (OSError, ValueError) as error:
+        raise PlotError(f"{path}: {error}")
+    if data.ndim != 2 or data.shape[1] < 2 or len(data) < 10:
+        raise PlotError(f"{path}: no current trace")
     figure, axis = plt.subplots(figsize=FIGURE_SIZE)
-    axis.bar(["bias_mirror", "bd_input", "fc_load", "classab_out", "level_down"], currents,
-             color="tab:blue")
-    axis.set_ylabel("power-down current (nA)")
-    axis.set_title(f"Power-down current at ff_hot by block, total {total:.2f} nA")
-    axis.grid(True, axis="y", linewidth=0.3)
-    caption(figure, run, "pd bench, all blocks extracted")
+    axis.semilogy(1e6 * data[:, 0], np.maximum(data[:, 1], 1e-3), color="tab:blue")
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("vdda current (nA)")
+    axis.set_title(f"Supply current at ff_hot, enabled and into power-down ({total:.2f} nA)")
+    axis.grid(True, which="both", linewidth=0.3)
+    caption(figure, run, "pd bench, whole macro extracted")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(os.path.join(out, "pd_current.png"), dpi=DPI)
     plt.close(figure)

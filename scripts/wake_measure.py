@@ -19,9 +19,14 @@ SETTLED_WINDOW = 20e-6
 TOLERANCE = 0.01
 LINES = ("vbp", "vbg", "vbnc", "vbpc", "vqp", "vqn", "vqr")
 RESETS = ("x", "gp")
-# Switches and clamps act while en or init is still above half its swing, so a
-# wake-up is cut, and the lines are read, where the falling edge begins.
+# Switches and clamps act while en is still above half its swing, so a wake-up is
+# cut where its falling edge begins.
 EDGE = 0.9
+# The bias lines and the resets are read where init starts to fall, at 99 % of its
+# swing. Within its 5 ns edge, the reset switches' charge moves x, gp and with them
+# vqp and vqr by millivolts, and at 90 % of the swing on the assembled macro that had
+# already taken vqr (45 mV at ss_cold) out of its 1 % band, which it had kept for 43 us.
+INIT_EDGE = 0.99
 
 
 class MeasureError(Exception):
@@ -199,7 +204,7 @@ def startup(columns):
         raise MeasureError("column init missing")
     time = columns["time"]
     digital_swing("init", columns["init"], max(columns["en_req"]))
-    init_falls = crossings(time, columns["init"], -1, EDGE)
+    init_falls = crossings(time, columns["init"], -1, INIT_EDGE)
     cases = sorted(name[len("out_"):] for name in columns if name.startswith("out_"))
     margins, errors = [], []
     for number, (start, stop) in enumerate(spans(columns), start=1):

@@ -86,11 +86,18 @@ xkpcc  kpc2 vbn  vssa vssa sg13_lv_nmos w=0.45u l=10u ng=3          $ stack
 xrqpa  rp1  vqp  vdda vdda sg13_lv_pmos w=0.5u  l=0.5u              $ MPO replica, 3 in series
 xrqpb  rp2  vqp  rp1  vdda sg13_lv_pmos w=0.5u  l=0.5u              $ stack
 xrqpc  vqp  vqp  rp2  vdda sg13_lv_pmos w=0.5u  l=0.5u              $ stack
+* A second stack shares the 3 nA, so the replica has twice the units and faces the
+* eight units of MPO. That halves the spread of the MPO current from mismatch.
+xrqpd  rp3  vqp  vdda vdda sg13_lv_pmos w=0.5u  l=0.5u              $ second MPO replica, 3 in series
+xrqpe  rp4  vqp  rp3  vdda sg13_lv_pmos w=0.5u  l=0.5u              $ stack
+xrqpf  vqp  vqp  rp4  vdda sg13_lv_pmos w=0.5u  l=0.5u              $ stack
 * Power-down leaves each node between two off PMOS of a stack to leakage alone, and
 * the operating point failed on such nodes at ss_cold and fs. Every one of them has
 * a clamp to vdda on en, like the line clamps.
 xcrp1  rp1  en   vdda vdda sg13_lv_pmos w=0.3u  l=0.5u              $ stack node clamp
 xcrp2  rp2  en   vdda vdda sg13_lv_pmos w=0.3u  l=0.5u              $ stack node clamp
+xcrp3  rp3  en   vdda vdda sg13_lv_pmos w=0.3u  l=0.5u              $ stack node clamp
+xcrp4  rp4  en   vdda vdda sg13_lv_pmos w=0.3u  l=0.5u              $ stack node clamp
 xkqpa  vqp  vbn  kqp1 vssa sg13_lv_nmos w=0.3u l=10u ng=2 $ 2 nA, with 1 nA more through xrqr
 xkqpb  kqp1 vbn  kqp2 vssa sg13_lv_nmos w=0.3u l=10u ng=2    $ stack
 xkqpc  kqp2 vbn  vssa vssa sg13_lv_nmos w=0.3u l=10u ng=2    $ stack
@@ -109,12 +116,17 @@ xkqrc  kqr2 vbn  vssa vssa sg13_lv_nmos w=0.15u l=10u     $ stack
 * vqn: output stage replica
 *------------------------------------------------------------------------------
 * MPO replica into an MNO replica, each 1/12 of its device, so vqn is x at the
-* quiescent point with gp on vqp.
+* quiescent point with gp on vqp. The MPO replica is two stacks, as for vqp.
 xsqna  sq1  vqp  vdda vdda sg13_lv_pmos w=0.5u  l=0.5u              $ MPO replica, 3 in series
 xsqnb  sq2  vqp  sq1  vdda sg13_lv_pmos w=0.5u  l=0.5u              $ stack
 xsqnc  vqn  vqp  sq2  vdda sg13_lv_pmos w=0.5u  l=0.5u              $ stack
+xsqnd  sq3  vqp  vdda vdda sg13_lv_pmos w=0.5u  l=0.5u              $ second stack
+xsqne  sq4  vqp  sq3  vdda sg13_lv_pmos w=0.5u  l=0.5u              $ stack
+xsqnf  vqn  vqp  sq4  vdda sg13_lv_pmos w=0.5u  l=0.5u              $ stack
 xcsq1  sq1  en   vdda vdda sg13_lv_pmos w=0.3u  l=0.5u              $ stack node clamp
 xcsq2  sq2  en   vdda vdda sg13_lv_pmos w=0.3u  l=0.5u              $ stack node clamp
+xcsq3  sq3  en   vdda vdda sg13_lv_pmos w=0.3u  l=0.5u              $ stack node clamp
+xcsq4  sq4  en   vdda vdda sg13_lv_pmos w=0.3u  l=0.5u              $ stack node clamp
 xrqn01 vqn  vqn  rq1  vssa sg13_lv_nmos w=0.2u  l=10u               $ MNO replica, 12 in series
 xrqn02 rq1  vqn  rq2  vssa sg13_lv_nmos w=0.2u  l=10u               $ stack
 xrqn03 rq2  vqn  rq3  vssa sg13_lv_nmos w=0.2u  l=10u               $ stack
@@ -151,14 +163,14 @@ xbgd   bg3  vbg  bg4  vssa sg13_lv_nmos w=9.6u  l=10u ng=16         $ stack
 xbge   bg4  vbg  gbot vssa sg13_lv_nmos w=9.6u  l=10u ng=16         $ stack
 xwbg   dbg  init vbg  vssa sg13_hv_nmos w=0.3u  l=0.5u              $ chain drains
 
-* vqg: the reset level of gp, six vqp replicas and their sinks, which take gp
+* vqg: the reset level of gp, twelve vqp replicas and their sinks, which take gp
 * and its Cq kicks while vqp itself stays unloaded. Outside init vqg is tied to
-* vqp, so the legs of the gp switch see no voltage. Each replica gets 2.83 vbn
-* units, because at ss_cold the sink under vqr runs in triode and passes about
-* 0.8 nA; tt and ff_hot then see vqg about 1.5 mV above vqp.
-xgqa   gq1  vqg  vdda vdda sg13_lv_pmos w=3u    l=0.5u ng=6         $ six replicas, 3 in series
-xgqb   gq2  vqg  gq1  vdda sg13_lv_pmos w=3u    l=0.5u ng=6         $ stack
-xgqc   dgq  vqg  gq2  vdda sg13_lv_pmos w=3u    l=0.5u ng=6         $ stack
+* vqp, so the legs of the gp switch see no voltage. The replicas run at the
+* density of the two vqp stacks, 2.83 vbn units a pair, because at ss_cold the
+* sink under vqr runs in triode and passes about 0.8 nA.
+xgqa   gq1  vqg  vdda vdda sg13_lv_pmos w=6u    l=0.5u ng=12        $ twelve replicas, 3 in series
+xgqb   gq2  vqg  gq1  vdda sg13_lv_pmos w=6u    l=0.5u ng=12        $ stack
+xgqc   dgq  vqg  gq2  vdda sg13_lv_pmos w=6u    l=0.5u ng=12        $ stack
 xcgq1  gq1  en   vdda vdda sg13_lv_pmos w=0.3u  l=0.5u              $ stack node clamp
 xcgq2  gq2  en   vdda vdda sg13_lv_pmos w=0.3u  l=0.5u              $ stack node clamp
 xcgq3  dgq  en   vdda vdda sg13_lv_pmos w=0.3u  l=0.5u              $ stack node clamp
@@ -169,11 +181,14 @@ xgkc   gk2  vbn  vssa vssa sg13_lv_nmos w=2.55u l=10u ng=17         $ stack
 xwgk   dgk  init vqg  vssa sg13_hv_nmos w=0.3u  l=0.5u              $ sink drains
 xgt    vqg  init vqp  vdda sg13_lv_pmos w=0.3u  l=0.5u              $ tie, held 0.5 V beyond off in init
 
-* vqn and x: three MNO-size replicas fed by MPO-density stacks on vqp, 110 nA
-* at tt, for the 1 to 2 pC that x takes while out is precharged
-xbsqa  bs1  vqp  vdda vdda sg13_lv_pmos w=18u   l=0.5u ng=36        $ three MPO currents, 3 in series
-xbsqb  bs2  vqp  bs1  vdda sg13_lv_pmos w=18u   l=0.5u ng=36        $ stack
-xbsqc  dbsq vqp  bs2  vdda sg13_lv_pmos w=18u   l=0.5u ng=36        $ stack
+* vqn and x: three MNO-size replicas fed by stacks on vqp, 110 nA at tt, for
+* the 1 to 2 pC that x takes while out is precharged. The vqp stacks run at
+* half the density of their 0.5 um units since MPO has eight, so the boost has
+* 72 units of 0.5 um. Fingers of 1 um had a density of their own and left vqn
+* 2.5 mV (0.9 %) low at tt for the whole of init.
+xbsqa  bs1  vqp  vdda vdda sg13_lv_pmos w=36u   l=0.5u ng=72        $ three MPO currents, 3 in series
+xbsqb  bs2  vqp  bs1  vdda sg13_lv_pmos w=36u   l=0.5u ng=72        $ stack
+xbsqc  dbsq vqp  bs2  vdda sg13_lv_pmos w=36u   l=0.5u ng=72        $ stack
 xcbs1  bs1  en   vdda vdda sg13_lv_pmos w=0.3u  l=0.5u              $ stack node clamp
 xcbs2  bs2  en   vdda vdda sg13_lv_pmos w=0.3u  l=0.5u              $ stack node clamp
 xcbs3  dbsq en   vdda vdda sg13_lv_pmos w=0.3u  l=0.5u              $ stack node clamp

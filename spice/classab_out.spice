@@ -10,8 +10,10 @@
 
 * IC near 2.5 at 36 nA puts x about 10 UT above vssa at tt; L/W 50 also keeps it off in power-down
 XMNO   out  x       vssa vssa sg13_lv_nmos w=0.2u l=10u  ng=1
-* four 0.5u/0.5u units in weak inversion; 1 um2 of gate holds the tunnelling current near 0.2 pA
-XMPO   out  gp      vdda vdda sg13_lv_pmos w=2u   l=0.5u ng=4
+* eight units of the replica's 0.5u/0.5u in weak inversion. Doubling the units of MPO and of its
+* replica halves the variance of the quiescent current from their mismatch, and 2 um2 of gate
+* holds the tunnelling current near 0.4 pA.
+XMPO   out  gp      vdda vdda sg13_lv_pmos w=4u   l=0.5u ng=8
 
 *------------------------------------------------------------------------------
 * Compensation and coupling

@@ -259,3 +259,27 @@ def test_line_that_never_enters_its_band_fails():
                     lines={"vbp_low": lambda t: 0.21 if round(t / STEP) % 2 else 0.19})
     with pytest.raises(wm.MeasureError):
         wm.startup(columns)
+
+
+def test_lines_read_where_init_starts_to_fall():
+    # init ramps down over 10 us from 200 us; vqr settled at 50 mV from 100 us and is kicked
+    # 2 mV (4 %) down from 200.5 us, while init is still above 90 % of its swing, until 260 us
+    def vqr(t):
+        if t < 100e-6:
+            return 0.2
+        if 200.5e-6 <= t < 260e-6:
+            return 0.048
+        return 0.05
+    out = exponential(250e-6, 0.3, 0.1, 10e-6)
+    columns = table([(10e-6, 400e-6, 990e-6, 200e-6)], outputs={"out_low": out}, lines={"vqr_low": vqr})
+
+    def init(t):
+        if t < 13e-6:
+            return 0.0
+        if t < 200e-6:
+            return 1.2
+        return max(0.0, 1.2 * (1 - (t - 200e-6) / 10e-6))
+    columns["init"] = trace(1000, init)
+    margins, _ = wm.startup(columns)
+    (margin,) = [m for _, case, node, m in margins if node == "vqr"]
+    assert margin == pytest.approx(100e-6, abs=1.5e-6)

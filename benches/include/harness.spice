@@ -57,7 +57,26 @@ cwire_init init vssa 20f
 xref iref vssa vddd iref_sink
 xbuffer vdda vssa inp inn out iref en init buffer
 cload out vssa 5p
+
+* Well junctions that the extraction of the macro does not carry: the n-wells of the six
+* input devices of bd_input on inp and inn, and the well of the pseudo-resistor of
+* classab_out on vqp, reached inside the macro by its net's name. They stand here because
+* the sign-off reads no ddnwpsub inside a listed cell.
+xwell1 inp  vssa ddnwpsub w=5.3u l=32.5u $ two half-unit wells of 11.3u x 7.6u, same area and edge
+xwell3 inp  vssa ddnwpsub w=13u l=25u $ two fingers
+xwell5 inp  vssa ddnwpsub w=13u l=25u $ two fingers
+xwell2 inn  vssa ddnwpsub w=5.3u l=32.5u $ two half-unit wells
+xwell4 inn  vssa ddnwpsub w=13u l=25u $ two fingers
+xwell6 inn  vssa ddnwpsub w=13u l=25u $ two fingers
+xwellr xbuffer.vqp vssa ddnwpsub w=2u l=2u $ well of the pseudo-resistor
 .ends buffer_loaded
+
+* The same for the Verilog-A model, whose fit holds the input wells' capacitance
+.subckt model_loaded vdda vssa inp inn out en init vddd
+xref iref vssa vddd iref_sink
+xbuffer vdda vssa inp inn out iref en init buffer
+cload out vssa 5p
+.ends model_loaded
 
 * Power-down until t_on, then en high and init high for t_init, as a wake-up does. The run
 * starts from the operating point of power-down, which is well defined. The inverter inputs

@@ -21,7 +21,7 @@ vin in_src 0 dc {vdd/2} pwl(0 {vdd/2} 200u {vdd/2} 201u {{in_low}} 2m {{in_low}}
 rin in_src inp 100k
 
 * loop broken by a series test voltage between out and inn, as in benches/ac.sp
-xdut vdda 0 inp inn out en init vddd buffer_loaded
+xdut vdda 0 inp inn out en init vddd model_loaded
 vtest inn out 0 ac 1
 
 .control

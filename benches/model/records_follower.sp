@@ -14,9 +14,9 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 xdrive en init vddd 0 static_drive
 
-* input through the source impedance of the ac bench, 5 pF load in buffer_loaded
+* input through the source impedance of the ac bench, 5 pF load in model_loaded
 rin in_src inp 100k
-xdut vdda 0 inp out out en init vddd buffer_loaded
+xdut vdda 0 inp out out en init vddd model_loaded
 
 .control
 pre_osdi {{osdi}}
