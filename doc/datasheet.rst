@@ -19,7 +19,9 @@ transconductance is (3K + 2) gmb1, with gmb1 the bulk transconductance of a unit
 of each recycling mirror, so the weak bulk transconductance is raised about ninefold without added current. A
 class-AB output with a quasi-floating PMOS gate follows, with a 2.25 pF Miller capacitor in series with a
 1.5 MOhm nulling resistor, which moves the capacitor's zero into the left half-plane. Every block is a
-hand-written SPICE subcircuit on the kit's devices, and every block is drawn from the kit's PCells (section 10).
+hand-written SPICE subcircuit on the kit's devices, and every block is drawn from the kit's PCells. The five
+blocks are assembled into one drawn macro of 250.48 x 253.425 um with a supply ring and its pins on the edge,
+signed off as a whole, with a LEF for the chip's floorplan (section 10).
 
 The block diagram below shows the five leaf cells under the wrapper ``buffer`` and the sequencer.
 
@@ -81,6 +83,52 @@ The macro ``buffer`` (``spice/buffer.spice``) has the pins below, in the order o
      - input
      - 0 or 1.2 V
      - high precharges ``out`` to mid-rail, resets both output gates and boosts the bias
+
+The pin map below gives each pin's place on the macro's edge, from the LEF that ``layout/write_lef.py`` writes
+from the GDS, with the origin at the south-west corner of the 250.48 x 253.425 um macro. Each signal pin is a
+0.3 um wide, 2 um deep shape at the edge; each supply pin is 4 um along the edge on its ring. The LEF
+obstructs every metal from Metal1 to TopMetal1 over the macro but the pins.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 14 58
+
+   * - Pin
+     - Edge
+     - Layer
+     - Place on the edge (um)
+   * - ``vdda``
+     - west
+     - Metal4
+     - y 70.0 to 74.0, a stub across the ``vssa`` ring to the ``vdda`` ring (3 to 5 um inside the edge)
+   * - ``vssa``
+     - west
+     - Metal3
+     - y 62.0 to 66.0, on the ``vssa`` ring (0 to 2 um inside the edge)
+   * - ``inp``
+     - south
+     - Metal3
+     - x 190.83 to 191.13
+   * - ``inn``
+     - south
+     - Metal3
+     - x 184.83 to 185.13
+   * - ``out``
+     - west
+     - Metal4
+     - y 98.20 to 98.50
+   * - ``iref``
+     - north
+     - Metal3
+     - x 90.85 to 91.15
+   * - ``en``
+     - east
+     - Metal4
+     - y 109.40 to 109.70
+   * - ``init``
+     - east
+     - Metal4
+     - y 110.20 to 110.50
 
 The sequencer ``wake_seq`` (``rtl/wake_seq.sv``) sits in the 1.2 V domain and has the pins below.
 
@@ -165,20 +213,20 @@ are recorded in ``doc/crossings.rst``.
 ----------------------------
 
 The table below gives every row of the specification and the project's own rows with the figures of one
-``signoff run signoff/buffer.toml``, the sign-off run of commit 3f48835. Least and greatest are over the five corners, or
+``signoff run signoff/buffer.toml``, the sign-off run of commit 8f75390. Least and greatest are over the five corners, or
 over 30 mismatch samples where the row says so, and the typical figure is the one at tt. The transistor rows
-simulate all five blocks extracted from their layouts (capacitance only). The wires between the blocks are
-still estimated loads in ``buffer_core``, and the well junctions of the inputs and the pseudo-resistor stand
-in the wrapper, because the extraction carries none. The sequencer's rows come from Icarus and from the routed
+simulate the whole macro extracted from its layout (capacitance only), with the wires between the blocks
+extracted. The well junctions of the inputs and of the pseudo-resistor stand in the benches' surroundings,
+because the extraction carries none. The sequencer's rows come from Icarus and from the routed
 layout of the stock flow. Rows marked stretch gate nothing, and a row marked missed stands in
 ``signoff/pending`` with its reason.
 
 .. include:: datasheet_table.rst
 
 The input noise at 100 Hz is set by the first stage. The ``noise`` bench prints each block's share, and at
-ff_hot, the noisiest corner, the input stage carries 75.5 % of the noise power, the summing load 24.1 %, the
-output stage 0.3 % and the bias 0.1 % (``signoff sim signoff/buffer.toml noise --corner ff_hot``, all five
-blocks extracted).
+ff_hot, the noisiest corner, the input stage carries 75.5 % of the noise power, the summing load 24.2 %, the
+output stage 0.2 % and the bias 0.1 % (``noise`` bench of the same run, whole macro extracted). Each device of
+the flat extraction is booked to its block by matching it to a device of the schematic.
 
 The loop gain and phase at the five corners are plotted below, from the ``ac`` bench of the same run.
 
@@ -224,8 +272,9 @@ below, from the ``wake`` bench of the same run.
 
 .. image:: plots/wake.png
 
-In the ``wake`` bench of the same run, every bias line is within 1 % of its settled level at least 43.0 us
-before ``init`` falls at tt, ss_cold, sf and fs, but not at ff_hot. There ``vqn`` sits about 1.6 % above its
+In the ``wake`` bench of the same run, every bias line is within 1 % of its settled level at least 21.5 us
+before ``init`` falls at ss_cold, where ``vqr`` is the last, and at least 40.6 us at tt, sf and fs, but not at
+ff_hot. There ``vqn`` sits about 1.6 % above its
 settled level while ``init`` holds ``x``, so it enters its band only as ``init`` falls. This row of the
 project's own stands in ``signoff/pending``, and the output still settles before ``ready`` at every corner.
 
@@ -234,8 +283,9 @@ project's own stands in ``signoff/pending``, and the output still settles before
 
 With ``en`` low the reference branch is opened, every bias line is clamped to a rail, the mirror gates of
 the summing load are pulled to ``vdda``, and ``out`` is high impedance. The next wake-up therefore starts from
-the same state every time. The power-down current at ff_hot, the corner with the most leakage, is plotted by
-block below, from the ``pd`` bench of the same run.
+the same state every time. The supply current of the whole macro through the fall of ``en`` at ff_hot, the
+corner with the most leakage, is plotted below, from the ``pd`` bench of the same run. The macro has one
+``vdda`` pin, so the current is not taken apart by block.
 
 .. image:: plots/pd_current.png
 
@@ -253,6 +303,9 @@ The rules below are the integrator's. Each one comes from a case that the IP can
 - The load on ``out`` must stay at or below 5 pF, since the phase margin is specified at that load.
 - ``inp`` and ``inn`` are n-wells. Their junctions to the substrate load the source, and a source below
   ``vssa`` forward-biases them.
+- No wire of the chip may cross the macro. Its LEF obstructs every metal from Metal1 to TopMetal1 over the
+  whole box but the pins, because ``x``, ``gp`` and the bias lines run on Metal3 and Metal4 without a shield,
+  and the coupling budget of section 10.1 holds only for the macro's own control lines.
 
 8 Behavioural model
 -------------------
@@ -277,7 +330,7 @@ model and writes the card ``buffer_model.spice`` into its run folder. A top-leve
 ``pre_osdi buffer.osdi`` and includes that card, which defines ``buffer`` on the model.
 
 The table below compares the model with the transistors in the loop of the ``ac`` bench, from the ``model``
-bench of the sign-off run of commit 3f48835. The transistor figures are those of the five blocks extracted.
+bench of the sign-off run of commit 8f75390. The transistor figures are those of the whole macro extracted.
 
 .. list-table::
    :header-rows: 1
@@ -290,38 +343,38 @@ bench of the sign-off run of commit 3f48835. The transistor figures are those of
      - sf
      - fs
    * - GBW, model / transistors (kHz)
-     - 8.58 / 8.65
-     - 7.08 / 7.14
-     - 9.41 / 9.44
-     - 8.60 / 8.67
-     - 8.51 / 8.58
+     - 8.57 / 8.63
+     - 7.09 / 7.14
+     - 9.41 / 9.42
+     - 8.60 / 8.65
+     - 8.51 / 8.56
    * - GBW error of the model (%)
-     - 0.78
-     - 0.86
-     - 0.26
-     - 0.77
-     - 0.78
+     - 0.65
+     - 0.68
+     - 0.08
+     - 0.65
+     - 0.62
    * - DC loop gain, model / transistors (dB)
-     - 83.1 / 82.7
+     - 82.6 / 82.2
      - 87.5 / 87.3
-     - 73.8 / 73.4
-     - 83.4 / 83.2
-     - 82.3 / 81.9
+     - 73.6 / 73.2
+     - 82.8 / 82.6
+     - 82.2 / 81.8
    * - Phase margin, model / transistors (deg)
-     - 68.0 / 68.5
-     - 71.7 / 72.3
-     - 65.8 / 66.3
-     - 68.2 / 68.7
-     - 68.0 / 68.6
+     - 68.0 / 68.3
+     - 72.1 / 72.5
+     - 65.9 / 66.2
+     - 68.1 / 68.4
+     - 68.1 / 68.4
    * - Supply current, model / transistors (nA)
-     - 114.1 / 114.1
-     - 84.7 / 84.7
-     - 158.4 / 158.1
-     - 115.1 / 115.0
-     - 113.8 / 113.7
+     - 113.9 / 113.8
+     - 85.6 / 85.6
+     - 158.3 / 158.0
+     - 114.8 / 114.7
+     - 113.6 / 113.6
    * - Slew rate of the model, 10 to 90 % of a 0.1 V to vdda - 0.1 V step (V/ms)
      - 10.7
-     - 7.46
+     - 7.43
      - 13.4
      - 10.7
      - 10.6
@@ -342,7 +395,7 @@ bench of the sign-off run of commit 3f48835. The transistor figures are those of
      - 121.4
      - 141.0
      - 136.9
-     - 135.0
+     - 135.1
    * - From ``.ac``
      - 135.6
      - 121.4
@@ -356,9 +409,9 @@ bench of the sign-off run of commit 3f48835. The transistor figures are those of
      - 136.1
      - 134.4
    * - Spread (%)
-     - 0.52
-     - 0.00
-     - 4.31
+     - 0.51
+     - 0.01
+     - 4.30
      - 0.61
      - 0.51
 
@@ -377,7 +430,7 @@ The sequencer is synthesised from ``rtl/wake_seq.sv`` and taken through the kit'
 reference model of the sequence. It sweeps the request across the clock period, sends pulses shorter than a
 cycle, drops the request in every state, wakes back to back and resets in each state, and it fails on any
 unknown output after reset. Both are benches of the sign-off, and the table below gives their figures from
-the sign-off run of commit 3f48835.
+the sign-off run of commit 8f75390.
 
 .. list-table::
    :header-rows: 1
@@ -417,7 +470,7 @@ one table that the script checks against the schematic, and with no general rout
 configuration of kind analog in ``signoff/`` that runs the kit's DRC deck, LVS, the extraction (capacitance
 only) and one row on the block alone at the five corners, from a bench that loads the block with its next
 stage. The table below gives each block's size and row, from ``signoff run`` on its configuration at commit
-3f48835. ``level_down`` is one cell that the macro uses twice.
+8f75390. ``level_down`` is one cell that the macro uses twice.
 
 .. list-table::
    :header-rows: 1
@@ -438,11 +491,11 @@ stage. The table below gives each block's size and row, from ``signoff run`` on 
    * - ``classab_out``
      - 64.6 x 39.9 um, 2578 um2
      - output stage transconductance at 40 kHz, at least 1.26 uS
-     - 1.44 uS (ss_cold) to 1.63 uS (ff_hot)
+     - 1.44 uS (ss_cold) to 1.64 uS (ff_hot)
    * - ``bias_mirror``
-     - 181.3 x 130.6 um, 23676 um2
+     - 230.6 x 132.6 um, 30572 um2
      - start-up of the slowest line from ``en``, at most 102 us
-     - 66.6 us (sf) to 121.9 us (ff_hot, missed)
+     - 69.6 us (sf) to 122.0 us (ff_hot, missed)
    * - ``level_down``
      - 9.5 x 10.6 um, 101 um2
      - power-down leakage at ff_hot, at most 0.5 nA
@@ -454,7 +507,8 @@ cascode and the recycling sink under it are not saturated, and ``vqn`` sits 1.6 
 through ``init``. An ``x`` raised by an output NMOS of two units in series met the first row (1.69 GOhm at
 ff_hot) but cut the least gain over the input range from 43.5 to 34.8 dB there, in ``signoff run`` on a
 working copy with every block extracted (``signoff/attempts/fc_load_rout_gohm_3.txt``), so it was not kept.
-The project's own check of LU.b and the wide-line spacing (``scripts/kit_rules.py``) passes on every block.
+The project's own check of LU.b and the wide-line spacing (``scripts/kit_rules.py``) passes on every block
+and on the macro.
 
 The input stage ``bd_input`` places each bulk-driven PMOS unit in its own n-well, in one row with a dummy at
 each end. MP1 and MP2 are drawn as two half units each, so that all three pairs share the centre of the row,
@@ -462,11 +516,85 @@ and the NMOS recycling mirrors are interleaved in common centroid. ``fc_load`` d
 units in common centroid between dummies, and each cascode pair side by side in one orientation.
 ``classab_out`` places Cc and Cq over its transistor rows, with Cq's bottom plate on ``x``, its two divider
 diodes each in its own n-well side by side, and the 14 rhigh units of the nulling resistor side by side under
-Cc, left of the rows, with one implant and salicide block over the whole group. ``bias_mirror`` draws every
-series stack as one chain, interleaves the current units of each line, and keeps the replicas of the output
-pair on its bottom edge, which will face ``classab_out``. Its control lines run on the top tracks of each
-channel behind a ``vssa`` track, and a channel that carries both the enables and the ``init`` lines has a
-second ``vssa`` track between the two groups. The drawn blocks are shown below.
+Cc, left of the rows, with one implant and salicide block over the whole group. MPO is eight fingers of the
+replicas' 0.5 um unit. ``bias_mirror`` draws every series stack as one chain and interleaves the current units
+of each line. The replicas of the output pair (the two vqp stacks, the two MPO stacks of vqn and the twelve
+MNO units) sit in the middle of its two bottom rows between the 72 boost columns, on the south edge that faces
+``classab_out`` in the macro. Its control lines run on the top tracks of each channel behind a ``vssa``
+track, and a channel that carries both the enables and the ``init`` lines has a second ``vssa`` track between
+the two groups.
+
+10.1 The macro
+~~~~~~~~~~~~~~
+
+``layout/buffer.py`` assembles the macro from the five drawn cells in three rows, from one table of rows,
+channels, spines and pins, with straight metal and no router: Metal3 runs north to south and Metal4 east to
+west. The input stage is the south row, farthest from the control lines. The output stage, mirrored so that
+its pins face north, the summing load and the two level shifters form the middle row, and the bias mirror
+the north row, with its replicas of the output pair facing the output stage across the wide channel. In that
+channel ``x`` takes the south track beside its two cells, a ``vssa`` track lies between it and the rest,
+and the control lines take the north tracks behind a second ``vssa`` track. ``vssa`` (0 to 2 um from the
+edge) and ``vdda`` (3 to 5 um) form a ring of Metal3 sides and Metal4 bands, 2 um wide for a macro current
+of about 0.13 uA. The macro is 250.48 x 253.425 um (63478 um2). Its pins are in section 2.
+
+``layout/write_lef.py`` writes the abstract ``build/lef/buffer.lef`` from the GDS: the size, each pin with
+its layer and shape from the pin shapes and labels, and on each metal from Metal1 to TopMetal1 an
+obstruction of the whole box but the pins. ``signoff run signoff/macro.toml`` at commit 8f75390 passes DRC
+and LVS of the whole macro (every device of the five cells against ``spice/buffer.spice``), the extraction
+and the check of the LEF, and the rows below, each on the whole extracted macro at the five corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 14 20 20
+
+   * - Row on the whole extracted macro
+     - Limit
+     - Least
+     - Greatest
+   * - DC open-loop gain (dB)
+     - at least 50
+     - 73.2 (ff_hot)
+     - 87.3 (ss_cold)
+   * - Unity-gain frequency (kHz)
+     - at least 4
+     - 7.14 (ss_cold)
+     - 9.42 (ff_hot)
+   * - Phase margin (deg)
+     - at least 55
+     - 66.2 (ff_hot)
+     - 72.5 (ss_cold)
+   * - Output within 1 % after the rise of ``en`` (us)
+     - at most 400
+     - 278.1 (ff_hot)
+     - 297.6 (ss_cold)
+   * - ``ready`` after the rise of ``en`` (us)
+     - at most 400
+     - 365.75 (ff_hot)
+     - 365.80 (fs)
+   * - ``ready`` after the output settled (us)
+     - at least 0
+     - 68.1 (ss_cold)
+     - 87.6 (ff_hot)
+   * - An edge of ``init``: left on ``x``, ``gp``, ``inp`` after its spike (mV)
+     - at most 2
+     - 1.05, 0.77, 0.009 (ss_cold)
+     - 1.59, 1.44, 0.013 (ff_hot)
+   * - An edge of ``en``: left on ``x``, ``gp``, ``inp`` after its spike (mV)
+     - at most 2
+     - 0.66, 0.54, 0.012 (ss_cold)
+     - 1.17, 0.74, 0.016 (ff_hot)
+
+The ``coupling`` bench steps ``en`` or ``init`` by 10 mV in 5 ns at the operating point and scales the
+response to the full 1.2 V edge. Within the first microsecond the spike on ``x`` and ``gp`` reaches 38 mV for
+an edge of ``init`` and 15 mV for one of ``en`` at ff_hot, which the loop takes back; what is left from 2 to
+40 us is the figure above, against the 2 mV budget of the reset errors. The extracted coupling capacitances
+at ff_hot are 1.64 fF from ``init`` to ``x``, 0.88 fF from ``init_ab`` to ``gp``, 0.71 fF from ``en`` to
+``x``, 0.61 fF from ``init`` to ``gp`` and 0.44 fF from ``en_ab`` to ``x``; no control line couples to
+``inp`` or ``inn``. The macro is shown below.
+
+.. image:: plots/buffer_layout.png
+
+The drawn blocks are shown below.
 
 .. image:: plots/bd_input_layout.png
 

@@ -329,3 +329,77 @@ same commit, unless another run is named.
      - The fault names ``gbw_settling_khz``, 5 kHz at every corner, the GBW of the settling budget.
      - Caught in the fault run of the same sign-off run.
 
+
+6 Review of the assembled macro
+-------------------------------
+
+The five drawn cells were assembled into the macro, and the macro was signed off as one extracted layout. The
+findings below came from those runs. Results are from ``signoff run signoff/macro.toml`` and ``signoff run
+signoff/buffer.toml`` at commit 8f75390, both on the whole macro extracted from its layout (capacitance only),
+and from ``signoff run`` on each block's configuration at the same commit, unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and result
+   * - A1
+     - The wires between the cells were estimated loads in ``buffer_core``, and no layout joined the cells,
+       so a long run on ``x``, ``gp`` or a bias line, or a control line beside one, was not seen by any row.
+     - high
+     - ``layout/buffer.py`` places the cells so that the runs on ``x``, ``sp``, ``sn`` and the bias lines
+       stay in the channels between neighbouring rows, with the output pair's replicas on the bias mirror's
+       south edge facing the output stage and the input stage in the row farthest from ``en`` and ``init``.
+       The benches simulate the whole extraction.
+     - ``macro``: DRC and LVS of the whole pass, 250.5 x 253.4 um. Gain 73.2 to 87.3 dB, GBW 7.14 to
+       9.42 kHz, phase margin 66.2 to 72.5 deg. Every locked row is met at its corners in ``buffer``.
+   * - A2
+     - An edge of ``en`` or ``init`` reaches ``x`` and ``gp`` through the extracted coupling and the
+       switches' overlap, against the 2 mV budget of the reset errors.
+     - medium
+     - Control lines on the north tracks of the wide channel behind a ``vssa`` track, ``x`` on its south
+       edge; no control line runs by ``inp`` or ``inn``. The ``coupling`` bench steps each pin at the
+       operating point.
+     - ``macro``: after its spike, an edge of ``init`` leaves 1.59 mV on ``x`` and 1.44 mV on ``gp``, one of
+       ``en`` 1.17 and 0.74 mV, at ff_hot, the worst corner; 0.016 mV on the ``inp`` wells. Coupling
+       capacitances: ``init`` to ``x`` 1.64 fF, ``init_ab`` to ``gp`` 0.88 fF, none to ``inp`` or ``inn``.
+   * - A3
+     - The well junctions of the inputs and of the pseudo-resistor cannot stand in the schematic that LVS
+       compares with the macro, since the layout cannot have them (``doc/failures.rst``, 7.5).
+     - medium
+     - The junctions sit in the benches' surroundings, the pseudo-resistor's on ``vqp`` inside the macro by
+       its net's name. The model's decks use a wrapper without them. Tool row ``ddnwpsub_in_cell``.
+     - ``buffer``: model GBW within 0.65 % of the transistors at tt.
+   * - A4
+     - On the macro the power over 30 mismatch samples at tt reached 76.5 nW against the 75 nW of the row
+       of the project's own, from the mismatch of MPO against its replica (``doc/failures.rst``, 7.9).
+     - high
+     - MPO of eight units, with the replicas of vqp, vqn and vqg at twice their units, and the boost copies
+       at 72 fingers of 0.5 um (``doc/failures.rst``, 7.10).
+     - ``buffer``: 63.1 to 72.9 nW over the 30 samples, 68.5 nW at tt. ``bias_mirror``: start-up 69.6 to
+       86.0 us at every corner but ff_hot. ``classab_out``: 1.44 to 1.64 uS.
+   * - A5
+     - The start-up margin at ss_cold read vqr inside the 5 ns fall of ``init``, after the switches' charge
+       had moved it (``doc/failures.rst``, 7.6).
+     - medium
+     - The lines and reset errors are read at the 99 % point of the fall; a test of the measurement fails
+       with the 90 % point.
+     - ``buffer``: start-up margin 21.5 us at ss_cold (vqr), 40.6 to 51.0 us at tt, sf and fs. ff_hot stays
+       the out-of-reach row.
+   * - A6
+     - The flat extraction renames the nets and devices inside the cells, so the loop benches' probes and
+       the noise shares by block failed (``doc/failures.rst``, 7.2 and 7.4).
+     - low
+     - Probes by the flat names; the noise shares match each extracted device to a device of the schematic.
+     - ``buffer``: ``ac``, ``noise`` and ``cmr`` run at every corner; noise shares at ff_hot in the datasheet.
+   * - A7
+     - Pins of the cells left on columns that took another pin's exit or merged with the cell's own via
+       (``doc/failures.rst``, 7.1 and 7.11), and the first abstract put both supply pins at one place (7.7).
+     - low
+     - Planned columns for the output stage's east pins, columns that start on a cell's own via, and the
+       supply pins 4 um apart.
+     - ``macro``: DRC, LVS and the LEF check pass. ``kit_rules.py`` passes on the macro.

@@ -540,7 +540,11 @@ Each note gives what was seen, its cause and the fix. The runs named are the blo
    below its settled level through init at tt, so it entered its band only as init fell (121.7 us against
    102 in ``signoff run signoff/bias_mirror.toml``, 122.0 us at sf). The boost is now 72 fingers of 0.5 um
    like the replicas, and the row gives 69.6 to 86.0 us at every corner but ff_hot, the row already out of
-   reach there. The bias mirror grew from 209.0 to 230.6 um wide and still fits under the input stage.
+   reach there. The bias mirror grew from 209.0 to 230.6 um wide and still fits in the macro's width. The
+   margin is thinner at ss_cold: vqr, the last line there, came within its band 86.0 us after en in the
+   block bench (78.7 us with the same devices in the extraction of the 36-column array), and on the macro
+   the start-up margin at ss_cold fell from 44.0 to 21.5 us, against the 20 us of the row
+   (``signoff run signoff/buffer.toml`` at commit 8f75390).
 
 7.11 A column's via beside the cell's own
    After the bias mirror grew, six of its pins left it at points where the pin's wire already had the

@@ -1,15 +1,17 @@
 # Bulk-driven rail-to-rail buffer on IHP SG13G2
 
 A hard-macro unity-gain buffer for the ECG path of a wearable chip, for a 0.55 to 0.65 V analog rail. At 0.6 V
-and 27 C it draws 68.5 nW and wakes from power-down with its output settled within 287 us and ready at 366 us,
+and 27 C it draws 68.5 nW and wakes from power-down with its output settled within 286 us and ready at 366 us,
 under a small sequencer in the 1.2 V domain, so that the front end can be duty-cycled between heartbeats
-(figures of the sign-off run of commit 3f48835, transistors with all five blocks extracted). Its input stage
-drives sg13_lv PMOS pairs at their n-wells, split 1:2:2, and recycles their scaled currents through
+(figures of the sign-off run of commit 8f75390, transistors of the whole macro extracted from its layout). Its
+input stage drives sg13_lv PMOS pairs at their n-wells, split 1:2:2, and recycles their scaled currents through
 cross-connected NMOS mirrors into a folded cascode, which raises the weak bulk transconductance without added
-current. A class-AB output with a quasi-floating PMOS gate drives 5 pF, compensated by a Miller capacitor
-with a nulling resistor. Every block is a hand-written SPICE
-subcircuit on the kit's devices, and every block is drawn from the kit's PCells and signed off on its own. The
-blocks are not yet assembled into one macro layout, so the wires between them are estimated loads.
+current. A class-AB output with a quasi-floating PMOS gate drives 5 pF, compensated by a Miller capacitor with
+a nulling resistor. Every block is a hand-written SPICE subcircuit on the kit's devices, drawn from the kit's
+PCells and signed off on its own. The macro is drawn: `layout/buffer.py` places the five cells, joins them on
+planned tracks inside a supply ring and puts its eight pins on the edge, 250.5 x 253.4 um, and `layout/write_lef.py`
+writes its abstract. The macro passes DRC and LVS as a whole, and every figure below comes from its whole
+extraction, with the wires between the cells extracted.
 
 ## 1 Block diagram
 
@@ -31,7 +33,7 @@ The macro contains five leaf cells under the wrapper `buffer` (`spice/buffer.spi
 The first stage has Gm = (3K + 2) gmb1, with gmb1 the bulk transconductance of the unit input device at 2.4 nA
 and K the gain of each recycling mirror (derived in `spice/bd_input.spice`). The `model` bench takes it three
 ways at each corner, from the expression with the simulated gmb1 and K, from `.ac` and from `.noise`, and they
-agree within 0.6 % at tt (136.3, 135.6 and 135.6 nS, extracted, sign-off run of commit 3f48835). Planting a
+agree within 0.6 % at tt (136.3, 135.6 and 135.6 nS, whole macro extracted, sign-off run of commit 8f75390). Planting a
 swap of the two injection wells turns the expression into (3K - 2) gmb1, and the planted fault
 `swapped_injection_wells` then takes the loop's GBW to 4.21 kHz at ss_cold, below the 5 kHz on which the
 settling before `ready` is budgeted (row `gbw_settling_khz`, its fault run in the same sign-off run).
@@ -48,17 +50,21 @@ capacitor on `en_a` or `en_ab` and then trimmed by its replica.
 The datasheet, `doc/datasheet.rst`, gives every row of the specification with its least, typical and greatest
 figure over the corners, the wake-up timing, the model's agreement with the transistors and the sequencer's
 figures, each from a named run. Its table and plots are written by `make datasheet` from the folder of a
-`signoff run`. All figures there come from the sign-off run of commit 3f48835, with all five blocks extracted
-from their layouts (capacitance only).
+`signoff run`. All figures there come from the sign-off runs of commit 8f75390, with the whole macro
+extracted from its layout (capacitance only). `signoff/macro.toml` signs off the macro as one: DRC and LVS of
+the whole, the extraction, the LEF, the loop's gain, GBW and phase margin, the wake-up's three times, and what
+an edge of `en` or `init` leaves on `x`, `gp` and the input wells (at most 1.59 mV, against the 2 mV of the
+reset errors' budget, at ff_hot).
 
-Every row of the specification is met at each of the five corners. The open items are listed in
-`signoff/pending`. Three rows of the project's own miss at ff_hot and are out of reach after their recorded
-attempts: the start-up row of the buffer and the start-up row of the drawn `bias_mirror`, because `vqn` sits
-1.6 % above its settled level through `init`, and the output resistance of the drawn `fc_load`, because `x`
+Every row of the specification is met at each of the five corners on the whole extracted macro. The open
+items are listed in `signoff/pending`. Three rows of the project's own miss at ff_hot and are out of reach
+after their recorded attempts: the start-up row of the buffer and the start-up row of the drawn
+`bias_mirror`, because `vqn` sits 1.6 % above its settled level through `init`, and the output resistance of the drawn `fc_load`, because `x`
 sits 13 mV below its window. Raising `x` met that row but cost the input range 9 dB at the same corner
 (`signoff/attempts/fc_load_rout_gohm_3.txt`). Both stretch rows are met at every corner, with 2.94 uV/rtHz of
-noise and 44.5 dB of least gain over the input range at ff_hot. The phase margin is 66.3 deg or more at every
-corner and in every one of 30 mismatch samples, and the output settles at least 68 us before `ready` at every
+noise and 44.5 dB of least gain over the input range at ff_hot. The phase margin is 66.2 deg or more at every
+corner and in every one of 30 mismatch samples, the power is 72.9 nW or less in every one of the 30 samples
+at tt, and the output settles at least 68 us before `ready` at every
 corner. Rows of the project's own hold the two at 60 deg and 40 us. Every planted fault is caught:
 `swapped_injection_wells` and `inverted_recycling_ratio` in the circuit's transistor rows,
 `miller_cap_long_side` (the Miller capacitor drawn ten times too long) in the model's GBW,
@@ -88,42 +94,53 @@ make test
 ```
 
 `make records` runs the long records of the model (`doc/records.rst`), `make datasheet RUN=DIR` redraws the
-datasheet's table and plots from the folder of a sign-off run, `make layout` writes the GDS of every drawn block under
-`build/gds/` (each KLayout run in a temporary directory of its own, so that builds can run side by side),
-`make layout-png` redraws the blocks' plots in `doc/plots/`,
+datasheet's table and plots from the folder of a sign-off run, `make layout` writes the GDS of every drawn block
+and of the macro under `build/gds/` and the macro's LEF under `build/lef/` (each KLayout run in a temporary
+directory of its own, so that builds can run side by side), `make layout-png` redraws the layout plots in
+`doc/plots/`,
 `make blocks CORNER=ss_cold` runs the block benches in `benches/blocks/` at one corner or crossing outside
 sign-off, and `make crossings` runs them at every crossing together with the loop's `ac` and `wake`.
 
+The buffer's benches simulate the whole extracted macro, and the loop benches probe nets inside it by the
+names of the flat extraction (`xoutput_gp`, `xinput_cs`), so `signoff sim --schematic` does not run them: a
+schematic run of a loop bench stops at its first probe. The block benches in `benches/blocks/` are the
+schematic view.
+
 ## 4 Integration rules
 
-The table below lists the pins of `buffer`.
+The table below lists the pins of `buffer`, with their place on the macro's edge as the LEF gives it (origin
+at the south-west corner, macro 250.48 x 253.425 um). Signal pins are 0.3 um wide and 2 um deep.
 
-| Pin | Direction | Level | Function |
-|---|---|---|---|
-| `vdda`, `vssa` | supply | 0.55 to 0.65 V | analog supply and ground |
-| `inp`, `inn` | input | rail to rail | non-inverting and inverting input, the n-wells of the input stage |
-| `out` | output | rail to rail | drives up to 5 pF, high impedance in power-down |
-| `iref` | input | near `vdda` | reference current, 5 nA nominal, drawn out of the pin |
-| `en` | input | 0 or 1.2 V | 1 enables the bias, 0 is power-down |
-| `init` | input | 0 or 1.2 V | 1 precharges `out` to mid-rail, resets both output gates and boosts the bias |
+| Pin | Direction | Level | Function | Edge, layer, place |
+|---|---|---|---|---|
+| `vdda` | supply | 0.55 to 0.65 V | analog supply, a ring 3 to 5 um inside the edge | west, Metal4, y 70 to 74 um |
+| `vssa` | supply | 0 V | analog ground, the outer ring, 0 to 2 um | west, Metal3, y 62 to 66 um |
+| `inp` | input | rail to rail | non-inverting input, the n-wells of one side of the input stage | south, Metal3, x 190.98 um |
+| `inn` | input | rail to rail | inverting input, tied to `out` in the follower | south, Metal3, x 184.98 um |
+| `out` | output | rail to rail | drives up to 5 pF, high impedance in power-down | west, Metal4, y 98.35 um |
+| `iref` | input | near `vdda` | reference current, 5 nA nominal, drawn out of the pin | north, Metal3, x 91.0 um |
+| `en` | input | 0 or 1.2 V | 1 enables the bias, 0 is power-down | east, Metal4, y 109.55 um |
+| `init` | input | 0 or 1.2 V | 1 precharges `out` to mid-rail, resets both output gates and boosts the bias | east, Metal4, y 110.35 um |
 
 The sequencer `rtl/wake_seq.sv` raises `en` and `init` three clock cycles after `en_req`, drops `init` after
 `N_INIT` = 4 cycles and raises `ready` after `N_SETTLE` = 5 more, 366 us after a request that arrives just
 after a clock edge. The sequencer cannot see `vdda`, so the chip must raise `en_req` only while `vdda` is
-within 0.55 to 0.65 V and drop it before `vdda` leaves that range.
+within 0.55 to 0.65 V and drop it before `vdda` leaves that range. No wire of the chip may cross the macro:
+its LEF (`build/lef/buffer.lef`, written by `make layout`) obstructs Metal1 to TopMetal1 over the whole box but
+the pins, because `x`, `gp` and the bias lines run on Metal3 and Metal4 without a shield.
 
 ## 5 Files
 
 | Path | Contents |
 |---|---|
 | `spice/` | the five blocks and the wrapper `buffer` |
-| `layout/` | one KLayout script a drawn block, their shared helpers, and the plot script |
+| `layout/` | one KLayout script a drawn block, their shared helpers, the macro's assembly (`buffer.py`), its LEF writer (`write_lef.py`) and the plot script |
 | `rtl/` | the sequencer and its d_cosim wrapper |
 | `tb/` | the sequencer's self-checking testbench and the script of the `seq` bench |
 | `flow/` | the sequencer through the kit's stock OpenROAD flow, the script of the `flow` bench |
 | `model/` | the Verilog-A model of the buffer |
 | `benches/` | one ngspice deck a bench, the shared surroundings in `benches/include/`, block benches in `benches/blocks/`, the model bench's decks in `benches/model/` |
-| `scripts/` | the wake measurement, the noise shares, the kit rule script (LU.b and the wide-line spacing), the block benches' corners, the model's fit, bench and records, the datasheet's table and plots |
-| `signoff/` | the buffer's configuration, one configuration a drawn block, the locked limits, the records of the out-of-reach rows and the pending list |
+| `scripts/` | the wake measurement, the noise shares, the coupling table of the extracted macro, the kit rule script (LU.b and the wide-line spacing), the block benches' corners, the model's fit, bench and records, the datasheet's table and plots |
+| `signoff/` | the buffer's configuration, the macro's configuration (`macro.toml`: DRC, LVS, LEF, loop, wake-up and coupling of the whole), one configuration a drawn block, the locked limits, the records of the out-of-reach rows and the pending list |
 | `tests/` | tests of the measurement, rule, fit and testbench scripts, planted faults in `tests/faults/`, the ECG-like record input in `tests/cases/` |
 | `doc/` | the datasheet and its plots, the design review's table, the design failures met on the way, the crossings, the model's records |
