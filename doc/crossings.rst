@@ -90,7 +90,7 @@ corner. The passive crossings have no sign-off corner, so only the block benches
 -------------
 
 The table below gives the buffer at the eight crossings of process, supply and temperature, from one ``make
-crossings`` at commit 3f48835, with all five blocks extracted from their layouts. The window of x gives the
+crossings`` at commit 8f75390, on the whole macro extracted from its layout. The window of x gives the
 margins of x to 8 UT above vssa and below vdda.
 
 .. list-table::
@@ -107,76 +107,80 @@ margins of x to 8 UT above vssa and below vdda.
    * - ss_cold
      - 87.3 dB
      - 7.14 kHz
-     - 72.3 deg
+     - 72.5 deg
      - 298 us
-     - 68.0 us
-     - 43.0 us
-     - 144/29 mV
+     - 68.1 us
+     - 21.5 us
+     - 146/28 mV
    * - ss_low_hot
-     - 82.1 dB
-     - 5.98 kHz
-     - 68.8 deg
+     - 81.9 dB
+     - 5.97 kHz
+     - 68.6 deg
      - 318 us
-     - 47.8 us
-     - 29.9 us
+     - 47.6 us
+     - 28.7 us
      - 59/18 mV
    * - ss_high_cold
-     - 88.1 dB
-     - 7.26 kHz
-     - 73.4 deg
-     - 299 us
-     - 66.4 us
-     - 38.9 us
+     - 88.2 dB
+     - 7.25 kHz
+     - 73.2 deg
+     - 300 us
+     - 66.2 us
+     - 38.1 us
      - 149/125 mV
    * - ss_high_hot
-     - 83.1 dB
-     - 5.97 kHz
-     - 69.3 deg
-     - 321 us
-     - 45.2 us
-     - 24.3 us
+     - 83.0 dB
+     - 5.96 kHz
+     - 69.2 deg
+     - 320 us
+     - 46.1 us
+     - 19.8 us (missed)
      - 60/117 mV
    * - ff_low_cold
-     - 80.0 dB
+     - 79.0 dB
      - 11.5 kHz
-     - 65.8 deg
+     - 65.5 deg
      - 268 us
-     - 97.7 us
-     - 56.6 us
-     - 54/119 mV
+     - 97.6 us
+     - 51.4 us
+     - 53/120 mV
    * - ff_low_hot
      - 71.7 dB
-     - 9.36 kHz
-     - 66.4 deg
-     - 275 us
-     - 90.4 us
-     - -0.06 us (missed)
+     - 9.35 kHz
+     - 66.2 deg
+     - 277 us
+     - 88.9 us
+     - -0.003 us (missed)
      - -14/91 mV
    * - ff_high_cold
-     - 80.6 dB
-     - 11.5 kHz
-     - 66.4 deg
-     - 269 us
-     - 96.5 us
-     - 37.4 us
-     - 55/218 mV
+     - 80.3 dB
+     - 11.4 kHz
+     - 66.1 deg
+     - 284 us
+     - 82.1 us
+     - 0.001 us (missed)
+     - 55/219 mV
    * - ff_hot
-     - 73.4 dB
-     - 9.44 kHz
-     - 66.3 deg
-     - 274 us
-     - 91.5 us
-     - -0.05 us (missed)
+     - 73.2 dB
+     - 9.42 kHz
+     - 66.2 deg
+     - 278 us
+     - 87.6 us
+     - -0.004 us (missed)
      - -13/190 mV
 
 Every row of the specification holds at these crossings, and so do the project's rows on the phase margin
 (60 deg), the GBW of the settling budget (5 kHz) and the time from a settled output to ``ready`` (40 us). The
-least phase margin is 65.8 deg at fast process, 0 C and 0.55 V, the least GBW 5.97 kHz at slow process and
-70 C, and the least ready margin 45.2 us at slow process, 70 C and 0.65 V. The project's start-up margin
-misses its 20 us at the two crossings with fast process at 70 C, where vqn sits about 1.6 % above its settled
-level while init holds x. That row stands in ``signoff/pending``. The window of x misses its 20 mV aim at fast
-process and 70 C (-14 mV at the low side) and at slow process, 70 C and 0.55 V (18 mV at the high side), while
-the gain stays above 70 dB. No size of the output NMOS fits both (``doc/failures.rst``, 2.8).
+least phase margin is 65.5 deg at fast process, 0 C and 0.55 V, the least GBW 5.96 kHz at slow process, 70 C
+and 0.65 V, and the least ready margin 46.1 us at the same crossing. The project's start-up margin misses its
+20 us at four crossings, each on vqn, which sits above its settled level while init holds x: by 1.9 to 2.0 %
+at fast process and 70 C, by 0.93 to 0.99 % at fast process, 0 C and 0.65 V, where it enters its band just as
+init falls, and at slow process, 70 C and 0.65 V, where it enters 19.8 us before. At commit 3f48835 only the
+two crossings with fast process at 70 C missed; the replicas at half their density (``doc/failures.rst``,
+7.9 and 7.10) moved the level of vqn in init up by about 0.4 % at fast process. That row stands in
+``signoff/pending``. The window of x misses its 20 mV aim at fast process and 70 C (-14 mV at the low side) and
+at slow process, 70 C and 0.55 V (18 mV at the high side), while the gain stays above 70 dB. No size of the
+output NMOS fits both (``doc/failures.rst``, 2.8).
 
 3 Block benches
 ---------------
@@ -198,76 +202,77 @@ the schematics without wire loads. The figures that move most are below.
      - 122 nS
      - 30.9 kHz
      - 0.45 nS
-     - 83 Hz
-     - 42.88 us (vqr)
+     - 81 Hz
+     - 40.49 us (vqr)
      - 0.002 nA
    * - ss_low_hot
      - 100 nS
      - 25.8 kHz
      - 0.42 nS
-     - 79 Hz
-     - 31.51 us (vqn)
+     - 77 Hz
+     - 25.99 us (vqn)
      - 0.060 nA
    * - ss_high_cold
      - 121 nS
      - 31.4 kHz
      - 0.45 nS
-     - 83 Hz
-     - 42.87 us (vqr)
+     - 81 Hz
+     - 42.73 us (vqr)
      - 0.002 nA
    * - ss_high_hot
      - 99 nS
      - 25.9 kHz
      - 0.42 nS
-     - 78 Hz
-     - 25.79 us (vqn)
+     - 77 Hz
+     - 36.09 us (vqn)
      - 0.063 nA
    * - ff_low_cold
      - 161 nS
      - 36.8 kHz
-     - 1.11 nS
-     - 257 Hz
-     - 52.71 us (vqn)
+     - 1.12 nS
+     - 255 Hz
+     - 0.05 us (vqn)
      - 0.088 nA
    * - ff_low_hot
      - 126 nS
      - 32.8 kHz
      - 2.54 nS
-     - 562 Hz
-     - 0.09 us (vqn)
+     - 545 Hz
+     - 0.06 us (vqn)
      - 1.403 nA
    * - ff_high_cold
      - 158 nS
      - 36.9 kHz
      - 1.11 nS
-     - 255 Hz
-     - 47.60 us (vqn)
+     - 251 Hz
+     - 0.01 us (vqn)
      - 0.094 nA
    * - ff_hot
      - 125 nS
      - 32.4 kHz
      - 2.54 nS
-     - 559 Hz
-     - 0.09 us (vqn)
+     - 542 Hz
+     - 0.04 us (vqn)
      - 1.454 nA
    * - ss_bcs
      - 122 nS
      - 30.9 kHz
      - 0.45 nS
-     - 102 Hz
-     - 67.05 us (vqr)
+     - 99 Hz
+     - 66.58 us (vqr)
      - 0.002 nA
    * - ff_wcs
      - 125 nS
      - 32.4 kHz
      - 2.54 nS
-     - 456 Hz
+     - 443 Hz
      - 0.07 us (vqn)
      - 1.454 nA
 
 The first-stage figures come from ``first_stage.sp`` (bd_input as a schematic into fc_load, bias from bench
 replicas), the pseudo-resistor and the corner of Cq from ``output_stage.sp`` (classab_out with a stand-in first
-stage), the start-up margins from ``bias.sp`` and the shifter current from ``level_down.sp``. The mirror pole
-stays above three times the loop's GBW at every crossing, by the least amount at fast process and 0 C (36.8 kHz
-against 34.5 kHz at 0.55 V). The start-up margin of ``bias.sp`` at fast process and 70 C repeats the vqn miss
-of the ``wake`` bench.
+stage), the start-up margins from ``bias.sp`` and the shifter current from ``level_down.sp``, all from the same
+``make crossings``. The mirror pole stays above three times the loop's GBW at every crossing, by the least
+amount at fast process and 0 C (36.8 kHz against 34.5 kHz at 0.55 V). The start-up margin of ``bias.sp`` at
+fast process repeats the vqn miss of the ``wake`` bench, now also at 0 C, where the block bench's schematic
+without wire loads puts vqn nearer the edge of its band than the extracted macro does at 0.55 V.

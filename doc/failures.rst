@@ -544,7 +544,10 @@ Each note gives what was seen, its cause and the fix. The runs named are the blo
    margin is thinner at ss_cold: vqr, the last line there, came within its band 86.0 us after en in the
    block bench (78.7 us with the same devices in the extraction of the 36-column array), and on the macro
    the start-up margin at ss_cold fell from 44.0 to 21.5 us, against the 20 us of the row
-   (``signoff run signoff/buffer.toml`` at commit 8f75390).
+   (``signoff run signoff/buffer.toml`` at commit 8f75390). At the crossings (``make crossings`` at the same
+   commit) the level of vqn in init rose by about 0.4 % at fast process, and the row, already out of reach
+   at ff_hot, now also misses at fast process, 0 C and 0.65 V (0.001 us) and at slow process, 70 C and
+   0.65 V (19.8 us); ``doc/crossings.rst`` gives the figures.
 
 7.11 A column's via beside the cell's own
    After the bias mirror grew, six of its pins left it at points where the pin's wire already had the
