@@ -55,10 +55,10 @@ signoff: rtl layout
 # ---- Drawn cells ----
 
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
-CELLS          := $(filter-out plot_layout cell_tools buffer write_lef,$(notdir $(basename $(wildcard layout/*.py))))
-DRAWN          := $(CELLS) buffer
+CELLS          := $(filter-out plot_layout cell_tools buffer_core write_lef,$(notdir $(basename $(wildcard layout/*.py))))
+DRAWN          := $(CELLS) buffer_core
 GDS            := $(DRAWN:%=build/gds/%.gds)
-LEF            := build/lef/buffer.lef
+LEF            := build/lef/buffer_core.lef
 
 # The kit's PCell library writes its modules under fixed names in the temporary
 # directory, so every KLayout run gets a directory of its own.
@@ -69,7 +69,7 @@ layout:
 	@for cell in $(DRAWN); do \
 	    $(KLAYOUT_RUN) klayout -zz -r layout/$$cell.py || exit 1; rm -rf $$tmp; \
 	done
-	$(KLAYOUT_PYTHON) layout/write_lef.py build/gds/buffer.gds $(LEF)
+	$(KLAYOUT_PYTHON) layout/write_lef.py build/gds/buffer_core.gds $(LEF)
 
 layout-png: layout
 	@for cell in $(DRAWN); do \

@@ -1,6 +1,8 @@
 * ac: loop gain of the follower, broken at inn
 
 .include $ROOT/spice/buffer.spice
+.include $ROOT/spice/buffer_core.spice
+.include $ROOT/spice/gain_net.spice
 .include $ROOT/benches/include/harness.spice
 
 * wake-up for the transient that finds the operating point (wake_drive)
@@ -14,10 +16,13 @@ xdrive en init vddd 0 wake_drive
 vin in_src 0 {vdd/2}
 rin in_src inp 100k
 
-* loop broken by a series test voltage between out and inn, exact while the
-* inn well draws far less current than out can give
-xdut vdda 0 inp inn out en init vddd buffer_loaded
-vtest inn out 0 ac 1
+* loop broken by a series test voltage between fb and inn, exact while the
+* inn wells draw far less current than the network can give
+xdut vdda 0 inp inn fb out en init eeg eeg_b vddd buffer_opened
+vtest inn fb 0 ac 1
+
+* unity setting
+xsetting eeg eeg_b vddd 0 unity_setting
 
 * thermal voltage and temperature of the run
 but ut 0 v = 8.617333e-5 * (temper + 273.15)

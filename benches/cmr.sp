@@ -1,6 +1,8 @@
 * cmr: loop gain of the follower at five input common-mode levels
 
 .include $ROOT/spice/buffer.spice
+.include $ROOT/spice/buffer_core.spice
+.include $ROOT/spice/gain_net.spice
 .include $ROOT/benches/include/harness.spice
 
 * wake-up for the transient that finds each operating point (wake_drive)
@@ -13,9 +15,12 @@ xdrive en init vddd 0 wake_drive
 vin in_src 0 {vdd/2}
 rin in_src inp 100k
 
-* loop broken by a series test voltage between out and inn, as in the ac bench
-xdut vdda 0 inp inn out en init vddd buffer_loaded
-vtest inn out 0 ac 1
+* loop broken by a series test voltage between fb and inn, as in the ac bench
+xdut vdda 0 inp inn fb out en init eeg eeg_b vddd buffer_opened
+vtest inn fb 0 ac 1
+
+* unity setting
+xsetting eeg eeg_b vddd 0 unity_setting
 
 * temperature of the run, which each copy of the loop is given
 btemp temp_c 0 v = temper

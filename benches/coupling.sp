@@ -1,6 +1,8 @@
 * coupling: edges of en and init on x, gp and the input wells of the follower
 
 .include $ROOT/spice/buffer.spice
+.include $ROOT/spice/buffer_core.spice
+.include $ROOT/spice/gain_net.spice
 .include $ROOT/benches/include/harness.spice
 
 * wake-up for the transient that finds the operating point (wake_drive)
@@ -17,7 +19,10 @@ vstep_init init init_drive 0
 * follower, input at mid-rail through the source impedance
 vin in_src 0 {vdd/2}
 rin in_src inp 100k
-xdut vdda 0 inp out out en init vddd buffer_loaded
+xdut vdda 0 inp out en init eeg eeg_b vddd buffer_loaded
+
+* unity setting
+xsetting eeg eeg_b vddd 0 unity_setting
 
 * temperature of the run
 btemp temp_c 0 v = temper

@@ -1,6 +1,8 @@
 * noise: input-referred noise of the follower from .noise
 
 .include $ROOT/spice/buffer.spice
+.include $ROOT/spice/buffer_core.spice
+.include $ROOT/spice/gain_net.spice
 .include $ROOT/benches/include/harness.spice
 
 * wake-up for the transient that finds the operating point (wake_drive)
@@ -12,7 +14,10 @@ xdrive en init vddd 0 wake_drive
 
 * the source impedance is left out here so that its own noise does not enter the figure
 vin inp 0 {vdd/2} ac 1
-xdut vdda 0 inp out out en init vddd buffer_loaded
+xdut vdda 0 inp out en init eeg eeg_b vddd buffer_loaded
+
+* unity setting
+xsetting eeg eeg_b vddd 0 unity_setting
 
 * temperature of the run, which the copy of the loop is given
 btemp temp_c 0 v = temper

@@ -1,6 +1,8 @@
 * offset: untrimmed input offset of the follower, one mismatch sample a run
 
 .include $ROOT/spice/buffer.spice
+.include $ROOT/spice/buffer_core.spice
+.include $ROOT/spice/gain_net.spice
 .include $ROOT/benches/include/harness.spice
 
 .param t_on=10u t_init=150u
@@ -10,7 +12,10 @@ xdrive en init vddd 0 reset_drive
 
 vin in_src 0 {vdd/2}
 rin in_src inp 100k
-xdut vdda 0 inp out out en init vddd buffer_loaded
+xdut vdda 0 inp out en init eeg eeg_b vddd buffer_loaded
+
+* unity setting
+xsetting eeg eeg_b vddd 0 unity_setting
 
 .control
 set well_buffers = ( xdut )

@@ -1,6 +1,8 @@
 * track: 100 Hz, 50 mV sine at mid-rail after wake-up
 
 .include $ROOT/spice/buffer.spice
+.include $ROOT/spice/buffer_core.spice
+.include $ROOT/spice/gain_net.spice
 .include $ROOT/benches/include/harness.spice
 
 .param t_clock=30.517578u
@@ -15,7 +17,10 @@ xsequencer en_req en init ready vddd 0 sequencer_drive
 
 vin in_src 0 sin({vdd/2} 50m 100 {t_sine})
 rin in_src inp 100k
-xdut vdda 0 inp out out en init vddd buffer_loaded
+xdut vdda 0 inp out en init eeg eeg_b vddd buffer_loaded
+
+* unity setting
+xsetting eeg eeg_b vddd 0 unity_setting
 
 .control
 set well_buffers = ( xdut )

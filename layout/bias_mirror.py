@@ -2,130 +2,130 @@
 # bias_mirror.py  drawn bias mirror with its kick capacitors
 #------------------------------------------------------------------------------
 import os
-import re
 import statistics
 import sys
 
 import pya
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import cell_tools  # noqa: E402
+
 #------------------------------------------------------------------------------
 # Sizes, as in spice/bias_mirror.spice
 #------------------------------------------------------------------------------
 SIZES = {
-    # device     w        l       ng
-    "xmref":  ("2u",    "10u",  1),
-    "xsd":    ("1u",    "0.5u", 1),
-    "xsg":    ("1.92u", "10u",  1),
-    "xsnc":   ("1.2u",  "10u",  1),
-    "xsbn":   ("1.2u",  "10u",  1),
-    "xrbna":  ("0.45u", "10u",  3),
-    "xrbnb":  ("0.45u", "10u",  3),
-    "xrbnc":  ("0.45u", "10u",  3),
-    "xrgp":   ("20u",   "10u",  2),
-    "xrga":   ("2.4u",  "10u",  4),
-    "xrgb":   ("2.4u",  "10u",  4),
-    "xrgc":   ("2.4u",  "10u",  4),
-    "xrgd":   ("2.4u",  "10u",  4),
-    "xrge":   ("2.4u",  "10u",  4),
-    "xgf":    ("1u",    "0.5u", 1),
-    "xcgb":   ("0.3u",  "0.5u", 1),
-    "xrnc":   ("0.5u",  "10u",  1),
-    "xrpc":   ("0.4u",  "10u",  1),
-    "xkpcs":  ("0.3u",  "0.5u", 1),
-    "xkpca":  ("0.45u", "10u",  3),
-    "xkpcb":  ("0.45u", "10u",  3),
-    "xkpcc":  ("0.45u", "10u",  3),
-    "xrqpa":  ("0.5u",  "0.5u", 1),
-    "xrqpb":  ("0.5u",  "0.5u", 1),
-    "xrqpc":  ("0.5u",  "0.5u", 1),
-    "xrqpd":  ("0.5u",  "0.5u", 1),
-    "xrqpe":  ("0.5u",  "0.5u", 1),
-    "xrqpf":  ("0.5u",  "0.5u", 1),
-    "xcrp1":  ("0.3u",  "0.5u", 1),
-    "xcrp2":  ("0.3u",  "0.5u", 1),
-    "xcrp3":  ("0.3u",  "0.5u", 1),
-    "xcrp4":  ("0.3u",  "0.5u", 1),
-    "xkqpa":  ("0.3u",  "10u",  2),
-    "xkqpb":  ("0.3u",  "10u",  2),
-    "xkqpc":  ("0.3u",  "10u",  2),
-    "xrqr":   ("40u",   "1u",   8),
-    "xkqra":  ("0.15u", "10u",  1),
-    "xkqrb":  ("0.15u", "10u",  1),
-    "xkqrc":  ("0.15u", "10u",  1),
-    "xsqna":  ("0.5u",  "0.5u", 1),
-    "xsqnb":  ("0.5u",  "0.5u", 1),
-    "xsqnc":  ("0.5u",  "0.5u", 1),
-    "xsqnd":  ("0.5u",  "0.5u", 1),
-    "xsqne":  ("0.5u",  "0.5u", 1),
-    "xsqnf":  ("0.5u",  "0.5u", 1),
-    "xcsq1":  ("0.3u",  "0.5u", 1),
-    "xcsq2":  ("0.3u",  "0.5u", 1),
-    "xcsq3":  ("0.3u",  "0.5u", 1),
-    "xcsq4":  ("0.3u",  "0.5u", 1),
-    "xrqn01": ("0.2u",  "10u",  1),
-    "xrqn02": ("0.2u",  "10u",  1),
-    "xrqn03": ("0.2u",  "10u",  1),
-    "xrqn04": ("0.2u",  "10u",  1),
-    "xrqn05": ("0.2u",  "10u",  1),
-    "xrqn06": ("0.2u",  "10u",  1),
-    "xrqn07": ("0.2u",  "10u",  1),
-    "xrqn08": ("0.2u",  "10u",  1),
-    "xrqn09": ("0.2u",  "10u",  1),
-    "xrqn10": ("0.2u",  "10u",  1),
-    "xrqn11": ("0.2u",  "10u",  1),
-    "xrqn12": ("0.2u",  "10u",  1),
-    "xbsg":   ("7.68u", "10u",  4),
-    "xwsg":   ("0.3u",  "0.5u", 1),
-    "xcsg":   ("0.3u",  "0.5u", 1),
-    "xccsr":  ("0.3u",  "0.5u", 1),
-    "xbgp":   ("80u",   "10u",  8),
-    "xwbgp":  ("0.3u",  "0.5u", 1),
-    "xcbgp":  ("0.3u",  "0.5u", 1),
-    "xbga":   ("9.6u",  "10u",  16),
-    "xbgb":   ("9.6u",  "10u",  16),
-    "xbgc":   ("9.6u",  "10u",  16),
-    "xbgd":   ("9.6u",  "10u",  16),
-    "xbge":   ("9.6u",  "10u",  16),
-    "xwbg":   ("0.3u",  "0.5u", 1),
-    "xgqa":   ("6u",    "0.5u", 12),
-    "xgqb":   ("6u",    "0.5u", 12),
-    "xgqc":   ("6u",    "0.5u", 12),
-    "xcgq1":  ("0.3u",  "0.5u", 1),
-    "xcgq2":  ("0.3u",  "0.5u", 1),
-    "xcgq3":  ("0.3u",  "0.5u", 1),
-    "xwgq":   ("0.3u",  "0.5u", 1),
-    "xgka":   ("2.55u", "10u",  17),
-    "xgkb":   ("2.55u", "10u",  17),
-    "xgkc":   ("2.55u", "10u",  17),
-    "xwgk":   ("0.3u",  "0.5u", 1),
-    "xgt":    ("0.3u",  "0.5u", 1),
-    "xbsqa":  ("36u",   "0.5u", 72),
-    "xbsqb":  ("36u",   "0.5u", 72),
-    "xbsqc":  ("36u",   "0.5u", 72),
-    "xcbs1":  ("0.3u",  "0.5u", 1),
-    "xcbs2":  ("0.3u",  "0.5u", 1),
-    "xcbs3":  ("0.3u",  "0.5u", 1),
-    "xwsq":   ("1u",    "0.5u", 1),
-    "xbrq":   ("0.6u",  "10u",  3),
-    "xwrq":   ("1u",    "0.5u", 1),
-    "xcbp":   ("0.3u",  "0.5u", 1),
-    "xcbg":   ("0.3u",  "0.5u", 1),
-    "xcbpc":  ("0.3u",  "0.5u", 1),
-    "xcqp":   ("0.3u",  "0.5u", 1),
-    "xcqr":   ("0.3u",  "0.5u", 1),
-    "xcnc":   ("0.3u",  "0.5u", 1),
-    "xcqn":   ("0.3u",  "0.5u", 1),
-    "xcbn":   ("0.3u",  "0.5u", 1),
-}
-CAPS = {
-    # device   w       l
-    "xtbp":  ("26u",  "26u"),
-    "xtbn":  ("12u",  "12u"),
-    "xtnc":  ("10u",  "10u"),
-    "xtpc":  ("14u",  "14u"),
-    "xtqp":  ("14u",  "14u"),
-    "xtqg":  ("28u",  "28u"),
-    "xtqn":  ("36u",  "36u"),
+    # device    model           w         l      ng
+    "xmref":  ("sg13_lv_pmos", "2u",     "10u",  1),
+    "xsd":    ("sg13_hv_nmos", "1u",     "0.5u", 1),
+    "xsg":    ("sg13_lv_pmos", "1.92u",  "10u",  1),
+    "xsnc":   ("sg13_lv_pmos", "1.2u",   "10u",  1),
+    "xsbn":   ("sg13_lv_pmos", "1.2u",   "10u",  1),
+    "xrbna":  ("sg13_lv_nmos", "0.45u",  "10u",  3),
+    "xrbnb":  ("sg13_lv_nmos", "0.45u",  "10u",  3),
+    "xrbnc":  ("sg13_lv_nmos", "0.45u",  "10u",  3),
+    "xrgp":   ("sg13_lv_pmos", "20u",    "10u",  2),
+    "xrga":   ("sg13_lv_nmos", "2.4u",   "10u",  4),
+    "xrgb":   ("sg13_lv_nmos", "2.4u",   "10u",  4),
+    "xrgc":   ("sg13_lv_nmos", "2.4u",   "10u",  4),
+    "xrgd":   ("sg13_lv_nmos", "2.4u",   "10u",  4),
+    "xrge":   ("sg13_lv_nmos", "2.4u",   "10u",  4),
+    "xgf":    ("sg13_hv_nmos", "1u",     "0.5u", 1),
+    "xcgb":   ("sg13_lv_pmos", "0.3u",   "0.5u", 1),
+    "xrnc":   ("sg13_lv_nmos", "0.5u",   "10u",  1),
+    "xrpc":   ("sg13_lv_pmos", "0.4u",   "10u",  1),
+    "xkpcs":  ("sg13_hv_nmos", "0.3u",   "0.5u", 1),
+    "xkpca":  ("sg13_lv_nmos", "0.45u",  "10u",  3),
+    "xkpcb":  ("sg13_lv_nmos", "0.45u",  "10u",  3),
+    "xkpcc":  ("sg13_lv_nmos", "0.45u",  "10u",  3),
+    "xrqpa":  ("sg13_lv_pmos", "0.5u",   "0.5u", 1),
+    "xrqpb":  ("sg13_lv_pmos", "0.5u",   "0.5u", 1),
+    "xrqpc":  ("sg13_lv_pmos", "0.5u",   "0.5u", 1),
+    "xrqpd":  ("sg13_lv_pmos", "0.5u",   "0.5u", 1),
+    "xrqpe":  ("sg13_lv_pmos", "0.5u",   "0.5u", 1),
+    "xrqpf":  ("sg13_lv_pmos", "0.5u",   "0.5u", 1),
+    "xcrp1":  ("sg13_lv_pmos", "0.3u",   "0.5u", 1),
+    "xcrp2":  ("sg13_lv_pmos", "0.3u",   "0.5u", 1),
+    "xcrp3":  ("sg13_lv_pmos", "0.3u",   "0.5u", 1),
+    "xcrp4":  ("sg13_lv_pmos", "0.3u",   "0.5u", 1),
+    "xkqpa":  ("sg13_lv_nmos", "0.3u",   "10u",  2),
+    "xkqpb":  ("sg13_lv_nmos", "0.3u",   "10u",  2),
+    "xkqpc":  ("sg13_lv_nmos", "0.3u",   "10u",  2),
+    "xrqr":   ("sg13_lv_pmos", "40u",    "1u",   8),
+    "xkqra":  ("sg13_lv_nmos", "0.15u",  "10u",  1),
+    "xkqrb":  ("sg13_lv_nmos", "0.15u",  "10u",  1),
+    "xkqrc":  ("sg13_lv_nmos", "0.15u",  "10u",  1),
+    "xsqna":  ("sg13_lv_pmos", "0.5u",   "0.5u", 1),
+    "xsqnb":  ("sg13_lv_pmos", "0.5u",   "0.5u", 1),
+    "xsqnc":  ("sg13_lv_pmos", "0.5u",   "0.5u", 1),
+    "xsqnd":  ("sg13_lv_pmos", "0.5u",   "0.5u", 1),
+    "xsqne":  ("sg13_lv_pmos", "0.5u",   "0.5u", 1),
+    "xsqnf":  ("sg13_lv_pmos", "0.5u",   "0.5u", 1),
+    "xcsq1":  ("sg13_lv_pmos", "0.3u",   "0.5u", 1),
+    "xcsq2":  ("sg13_lv_pmos", "0.3u",   "0.5u", 1),
+    "xcsq3":  ("sg13_lv_pmos", "0.3u",   "0.5u", 1),
+    "xcsq4":  ("sg13_lv_pmos", "0.3u",   "0.5u", 1),
+    "xrqn01": ("sg13_lv_nmos", "0.2u",   "10u",  1),
+    "xrqn02": ("sg13_lv_nmos", "0.2u",   "10u",  1),
+    "xrqn03": ("sg13_lv_nmos", "0.2u",   "10u",  1),
+    "xrqn04": ("sg13_lv_nmos", "0.2u",   "10u",  1),
+    "xrqn05": ("sg13_lv_nmos", "0.2u",   "10u",  1),
+    "xrqn06": ("sg13_lv_nmos", "0.2u",   "10u",  1),
+    "xrqn07": ("sg13_lv_nmos", "0.2u",   "10u",  1),
+    "xrqn08": ("sg13_lv_nmos", "0.2u",   "10u",  1),
+    "xrqn09": ("sg13_lv_nmos", "0.2u",   "10u",  1),
+    "xrqn10": ("sg13_lv_nmos", "0.2u",   "10u",  1),
+    "xrqn11": ("sg13_lv_nmos", "0.2u",   "10u",  1),
+    "xrqn12": ("sg13_lv_nmos", "0.2u",   "10u",  1),
+    "xbsg":   ("sg13_lv_pmos", "7.68u",  "10u",  4),
+    "xwsg":   ("sg13_lv_pmos", "0.3u",   "0.5u", 1),
+    "xcsg":   ("sg13_lv_pmos", "0.3u",   "0.5u", 1),
+    "xccsr":  ("sg13_lv_pmos", "0.3u",   "0.5u", 1),
+    "xbgp":   ("sg13_lv_pmos", "80u",    "10u",  8),
+    "xwbgp":  ("sg13_hv_nmos", "0.3u",   "0.5u", 1),
+    "xcbgp":  ("sg13_lv_pmos", "0.3u",   "0.5u", 1),
+    "xbga":   ("sg13_lv_nmos", "9.6u",   "10u",  16),
+    "xbgb":   ("sg13_lv_nmos", "9.6u",   "10u",  16),
+    "xbgc":   ("sg13_lv_nmos", "9.6u",   "10u",  16),
+    "xbgd":   ("sg13_lv_nmos", "9.6u",   "10u",  16),
+    "xbge":   ("sg13_lv_nmos", "9.6u",   "10u",  16),
+    "xwbg":   ("sg13_hv_nmos", "0.3u",   "0.5u", 1),
+    "xgqa":   ("sg13_lv_pmos", "6u",     "0.5u", 12),
+    "xgqb":   ("sg13_lv_pmos", "6u",     "0.5u", 12),
+    "xgqc":   ("sg13_lv_pmos", "6u",     "0.5u", 12),
+    "xcgq1":  ("sg13_lv_pmos", "0.3u",   "0.5u", 1),
+    "xcgq2":  ("sg13_lv_pmos", "0.3u",   "0.5u", 1),
+    "xcgq3":  ("sg13_lv_pmos", "0.3u",   "0.5u", 1),
+    "xwgq":   ("sg13_hv_nmos", "0.3u",   "0.5u", 1),
+    "xgka":   ("sg13_lv_nmos", "2.55u",  "10u",  17),
+    "xgkb":   ("sg13_lv_nmos", "2.55u",  "10u",  17),
+    "xgkc":   ("sg13_lv_nmos", "2.55u",  "10u",  17),
+    "xwgk":   ("sg13_hv_nmos", "0.3u",   "0.5u", 1),
+    "xgt":    ("sg13_lv_pmos", "0.3u",   "0.5u", 1),
+    "xbsqa":  ("sg13_lv_pmos", "36u",    "0.5u", 72),
+    "xbsqb":  ("sg13_lv_pmos", "36u",    "0.5u", 72),
+    "xbsqc":  ("sg13_lv_pmos", "36u",    "0.5u", 72),
+    "xcbs1":  ("sg13_lv_pmos", "0.3u",   "0.5u", 1),
+    "xcbs2":  ("sg13_lv_pmos", "0.3u",   "0.5u", 1),
+    "xcbs3":  ("sg13_lv_pmos", "0.3u",   "0.5u", 1),
+    "xwsq":   ("sg13_hv_nmos", "1u",     "0.5u", 1),
+    "xbrq":   ("sg13_lv_nmos", "0.6u",   "10u",  3),
+    "xwrq":   ("sg13_hv_nmos", "1u",     "0.5u", 1),
+    "xcbp":   ("sg13_lv_pmos", "0.3u",   "0.5u", 1),
+    "xcbg":   ("sg13_lv_pmos", "0.3u",   "0.5u", 1),
+    "xcbpc":  ("sg13_lv_pmos", "0.3u",   "0.5u", 1),
+    "xcqp":   ("sg13_lv_pmos", "0.3u",   "0.5u", 1),
+    "xcqr":   ("sg13_lv_pmos", "0.3u",   "0.5u", 1),
+    "xcnc":   ("sg13_hv_nmos", "0.3u",   "0.5u", 1),
+    "xcqn":   ("sg13_hv_nmos", "0.3u",   "0.5u", 1),
+    "xcbn":   ("sg13_hv_nmos", "0.3u",   "0.5u", 1),
+    # kick capacitors
+    "xtbp":   ("cap_cmim",     "26u",    "26u",  1),
+    "xtbn":   ("cap_cmim",     "12u",    "12u",  1),
+    "xtnc":   ("cap_cmim",     "10u",    "10u",  1),
+    "xtpc":   ("cap_cmim",     "14u",    "14u",  1),
+    "xtqp":   ("cap_cmim",     "14u",    "14u",  1),
+    "xtqg":   ("cap_cmim",     "28u",    "28u",  1),
+    "xtqn":   ("cap_cmim",     "36u",    "36u",  1),
 }
 PCELL = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "sg13_hv_nmos": "nmosHV"}
 
@@ -203,35 +203,10 @@ CAP_GAP    = 2.5
 #------------------------------------------------------------------------------
 # Schematic, checked against the table
 #------------------------------------------------------------------------------
-# KLayout ends with status 0 on SystemExit, so a failed check exits explicitly.
-def fail(message):
-    sys.stderr.write("bias_mirror.py: %s\n" % message)
-    sys.exit(1)
+fail = cell_tools.failure("bias_mirror.py")
 
-
-devices, ports = {}, []
-with open("spice/bias_mirror.spice") as spice:
-    for line in spice:
-        body = line.split("$")[0]
-        fields = body.split()
-        if not fields:
-            continue
-        if fields[0] == ".subckt":
-            ports = fields[2:]
-        if not fields[0].startswith("x"):
-            continue
-        values = dict(re.findall(r"(\w+)=(\S+)", body))
-        if fields[3] == "cap_cmim":
-            devices[fields[0]] = {"nets": fields[1:3], "model": "cap_cmim"}
-            if CAPS.get(fields[0]) != (values["w"], values["l"]):
-                fail("%s differs from the table" % fields[0])
-            continue
-        devices[fields[0]] = {"nets": fields[1:5], "model": fields[5]}
-        if SIZES.get(fields[0]) != (values["w"], values["l"], int(values.get("ng", 1))):
-            fail("%s differs from the table" % fields[0])
-missing = (set(SIZES) | set(CAPS)) - set(devices)
-if missing:
-    fail("%s not in the schematic" % ", ".join(sorted(missing)))
+cell_tools.check_sizes("spice/bias_mirror.spice", SIZES, fail)
+ports, devices = cell_tools.read_schematic("spice/bias_mirror.spice")
 
 
 def microns(text):
@@ -254,25 +229,19 @@ for row in ROWS:
             for stack in items:
                 for name in STACKS[stack]:
                     drawn[name] = drawn.get(name, 0) + 1
-for name, (w, l, ng) in SIZES.items():
-    if drawn.get(name, 0) != ng:
+capacitors = sorted(name for name, size in SIZES.items() if size[0] == "cap_cmim")
+for name, (model, w, l, ng) in SIZES.items():
+    if name not in capacitors and drawn.get(name, 0) != ng:
         fail("%s has %d fingers drawn, not %d" % (name, drawn.get(name, 0), ng))
-if sorted(n for _, names in ROW_CAPS.values() for n in names) != sorted(CAPS):
+if sorted(n for _, names in ROW_CAPS.values() for n in names) != capacitors:
     fail("the capacitors placed differ from the table")
 
 #------------------------------------------------------------------------------
 # Layout and helpers
 #------------------------------------------------------------------------------
-layout = pya.Layout()
-layout.technology_name = "sg13g2"
-layout.dbu = 0.001
-top = layout.create_cell("bias_mirror")
+drawing = cell_tools.Cell("bias_mirror")
+layout, top = drawing.layout, drawing.top
 
-LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
-          "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
-          "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
-          "TopVia1": (125, 0), "TopMetal1": (126, 0), "Metal2.text": (10, 25)}
-LAYER = {name: layout.layer(*number) for name, number in LAYERS.items()}
 # A channel that holds both groups of control lines gets a second vssa track between
 # them. With en_ab beside init, 9.5 fF passed the fall of init onto every line through
 # the start-up caps, and with en between them en itself dipped 35 mV.
@@ -281,7 +250,6 @@ GROUPS   = {"en": "enable", "en_a": "enable", "en_ab": "enable", "init": "init",
             "init_ab": "init"}
 SHIELD = "vssa"
 SPLIT  = "vssa split"
-target = [top]
 
 
 def snap(value):
@@ -289,8 +257,7 @@ def snap(value):
 
 
 def rect(layer, x1, y1, x2, y2):
-    target[0].shapes(LAYER[layer]).insert(pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)),
-                                             snap(max(x1, x2)), snap(max(y1, y2))))
+    drawing.rect(layer, snap(x1), snap(y1), snap(x2), snap(y2))
 
 
 def square(layer, x, y, size):
@@ -308,21 +275,13 @@ def horizontal(layer, y, x1, x2, width=WIRE):
     rect(layer, min(x1, x2), y - width / 2, max(x1, x2), y + width / 2)
 
 
-def contact_row(x1, x2, y):
-    # contacts along a strip, 0.16 square at a pitch under 0.5 um
-    count = max(1, int((x2 - x1 - 0.16) / 0.4) + 1)
-    step = (x2 - x1 - 0.16) / max(count - 1, 1)
-    for i in range(count):
-        x = x1 + 0.08 + step * i if count > 1 else (x1 + x2) / 2
-        square("Cont", x, y, 0.16)
-
-
-def contact_column(x, y1, y2):
-    count = max(1, int((y2 - y1 - 0.16) / 0.4) + 1)
-    step = (y2 - y1 - 0.16) / max(count - 1, 1)
-    for i in range(count):
-        y = y1 + 0.08 + step * i if count > 1 else (y1 + y2) / 2
-        square("Cont", x, y, 0.16)
+def spread(start, end):
+    # centres of 0.16 contacts along a strip, at a pitch under 0.5 um
+    count = max(1, int((end - start - 0.16) / 0.4) + 1)
+    if count == 1:
+        return [(start + end) / 2]
+    step = (end - start - 0.16) / (count - 1)
+    return [start + 0.08 + step * i for i in range(count)]
 
 
 def via1(x, y):
@@ -348,7 +307,7 @@ def pcell(model, params):
 
 def boxes(cell, layer, transform):
     found = set()
-    for shape in cell.shapes(layout.layer(*LAYERS[layer])).each():
+    for shape in cell.shapes(drawing.layer[layer]).each():
         if not shape.is_text():
             box = shape.dbbox().transformed(transform)
             found.add((box.left, box.bottom, box.right, box.top))
@@ -356,7 +315,7 @@ def boxes(cell, layer, transform):
 
 
 def place(cell, transform):
-    target[0].insert(pya.DCellInstArray(cell.cell_index(), transform))
+    drawing.target.insert(pya.DCellInstArray(cell.cell_index(), transform))
 
 
 #------------------------------------------------------------------------------
@@ -389,10 +348,12 @@ def tap_strip(x1, y1, x2, y2, well, skip=0.0):
     # an Activ strip with a contact line and Metal1, p+ outside a well
     rect("Activ", x1, y1, x2, y2)
     if x2 - x1 > y2 - y1:
-        contact_row(x1 + 0.07, x2 - 0.07, (y1 + y2) / 2)
+        for x in spread(x1 + 0.07, x2 - 0.07):
+            square("Cont", x, (y1 + y2) / 2, 0.16)
         rect("Metal1", x1, (y1 + y2) / 2 - 0.13, x2, (y1 + y2) / 2 + 0.13)
     else:
-        contact_column((x1 + x2) / 2, y1 + skip + 0.07, y2 - 0.07)
+        for y in spread(y1 + skip + 0.07, y2 - 0.07):
+            square("Cont", (x1 + x2) / 2, y, 0.16)
         rect("Metal1", (x1 + x2) / 2 - 0.13, y1, (x1 + x2) / 2 + 0.13, y2)
     if not well:
         rect("pSD", x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1)
@@ -416,11 +377,10 @@ def diffusion_nets(fingers):
 
 
 def finger_row(x0, y0, fingers, element):
-    model = devices[fingers[0]]["model"]
-    w, l, ng = SIZES[fingers[0]]
+    model, w, l, ng = SIZES[fingers[0]]
     gates = {terminals(name)[1] for name in fingers}
     wells = {terminals(name)[3] for name in fingers}
-    if len(gates) != 1 or len(wells) != 1 or {devices[n]["model"] for n in fingers} != {model}:
+    if len(gates) != 1 or len(wells) != 1 or {SIZES[n][0] for n in fingers} != {model}:
         fail("the fingers %s differ in gate or kind" % " ".join(fingers))
     gate, well = gates.pop(), wells.pop()
     nets = diffusion_nets(fingers)
@@ -485,14 +445,13 @@ def stack_nets(stack):
 
 def column_array(x0, y0, order, element):
     names = [name for stack in order for name in STACKS[stack]]
-    model = devices[names[0]]["model"]
-    length = SIZES[names[0]][1]
+    model, _, length, _ = SIZES[names[0]]
     gates = {terminals(name)[1] for name in names}
     wells = {terminals(name)[3] for name in names}
     chain = {len(STACKS[stack]) for stack in order}
     if len(gates) != 1 or len(wells) != 1 or len(chain) != 1:
         fail("array of %s mixes gates, wells or stack lengths" % order[0])
-    if {SIZES[n][1] for n in names} != {length} or {devices[n]["model"] for n in names} != {model}:
+    if {(SIZES[n][0], SIZES[n][2]) for n in names} != {(model, length)}:
         fail("array of %s mixes device kinds" % order[0])
     gate, well, depth = gates.pop(), wells.pop(), chain.pop()
     pmos = model.endswith("pmos")
@@ -515,7 +474,7 @@ def column_array(x0, y0, order, element):
     x, y_base = x0 + 1.6, y0 + 1.2
     placed = []
     for stack, nets in zip(order, columns):
-        w, l, ng = SIZES[STACKS[stack][0]]
+        _, w, l, ng = SIZES[STACKS[stack][0]]
         unit = microns(w) / ng
         params = {"w": "%gu" % (unit * depth), "l": l, "ng": str(depth)}
         cell = pcell(PCELL[model], params)
@@ -628,7 +587,7 @@ def stack_down(x, y):
 
 
 def capacitor(x0, y0, name):
-    w, l = (microns(value) for value in CAPS[name])
+    w, l = (microns(value) for value in SIZES[name][1:3])
     top_net, bottom_net = devices[name]["nets"]
     cell = pcell("cmim", {"w": "%gu" % w, "l": "%gu" % l})
     x_mim, y_mim = x0 + 0.6, y0 + 4.0
@@ -655,9 +614,9 @@ def capacitor(x0, y0, name):
 # so that no pin wire runs far beside another.
 def element(name, draw, *arguments):
     cell = layout.create_cell(name)
-    target[0] = cell
+    drawing.target = cell
     result = draw(0.0, 0.0, *arguments)
-    target[0] = top
+    drawing.target = top
     return cell, result
 
 
@@ -727,10 +686,10 @@ for index, row in enumerate(ROWS):
     pins = []
     for start, (cell, (element_width, element_height, element_pins)) in zip(starts, drawn_row):
         y_element = snap(y + row_height - element_height)
-        top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(snap(start), y_element)))
+        place(cell, pya.DTrans(snap(start), y_element))
         pins += [(snap(start + px), y_element + py, net) for px, py, net in element_pins]
     for start, (cell, (cap_width, cap_height, cap_pins)) in zip(cap_starts, drawn_caps):
-        top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(snap(start), snap(y))))
+        place(cell, pya.DTrans(snap(start), snap(y)))
         below = channels[-1]
         for px, py, net in cap_pins:
             pin_x, y_start = snap(start + px), snap(y + py)
@@ -807,8 +766,7 @@ for channel in channels:
         horizontal("Metal2", channel["tracks"][net], left - 0.15, right + 0.15, STRIP)
 for port in ports:
     channel = next(c for c in channels if port in c["spans"])
-    top.shapes(LAYER["Metal2.text"]).insert(
-        pya.DText(port, pya.DTrans(channel["spans"][port][0], channel["tracks"][port])))
+    drawing.label("Metal2", port, channel["spans"][port][0], channel["tracks"][port])
 
 os.makedirs("build/gds", exist_ok=True)
 layout.write("build/gds/bias_mirror.gds")

@@ -1,6 +1,7 @@
 #------------------------------------------------------------------------------
 # cell_tools.py  drawing helpers shared by the cell scripts
 #------------------------------------------------------------------------------
+import itertools
 import re
 import sys
 
@@ -9,7 +10,8 @@ import pya
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0),
           "Metal1.text": (8, 25), "Via1": (19, 0), "Metal2": (10, 0),
           "Metal2.text": (10, 25), "pSD": (14, 0), "NWell": (31, 0),
-          "ThickGateOx": (44, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
+          "ThickGateOx": (44, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0),
+          "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
           "TopMetal1": (126, 0)}
 
 
@@ -22,21 +24,38 @@ def failure(script):
     return fail
 
 
-def check_sizes(path, sizes, fail):
-    """Every sg13 device of the schematic against the table (model, w, l, ng), both ways."""
-    found = set()
+def read_schematic(path):
+    """Ports of the subcircuit, and its transistors and MIM capacitors with their nets,
+    model and parameters."""
+    ports, devices = [], {}
     with open(path) as spice:
         for line in spice:
-            fields = line.split("$")[0].split()
-            if len(fields) < 6 or not fields[5].startswith("sg13_"):
+            body = line.split("$")[0]
+            fields = body.split()
+            if not fields or fields[0].startswith("*"):
                 continue
-            values = dict(re.findall(r"(\w+)=(\S+)", line.split("$")[0]))
-            drawn = sizes.get(fields[0])
-            if drawn is None or drawn != (fields[5], values["w"], values["l"], int(values.get("ng", 1))):
-                fail("%s differs from the table" % fields[0])
-            found.add(fields[0])
-    if found != set(sizes):
-        fail("%s not in the schematic" % ", ".join(sorted(set(sizes) - found)))
+            if fields[0] == ".subckt":
+                ports = fields[2:]
+                continue
+            positional = list(itertools.takewhile(lambda field: "=" not in field, fields))
+            if len(positional) < 3 or not positional[-1].startswith(("sg13_", "cap_")):
+                continue
+            devices[fields[0]] = {"nets": positional[1:-1], "model": positional[-1],
+                                  "values": dict(re.findall(r"(\w+)=(\S+)", body))}
+    return ports, devices
+
+
+def check_sizes(path, sizes, fail):
+    """Every transistor and capacitor of the schematic against the table (model, w, l, ng),
+    both ways."""
+    _, devices = read_schematic(path)
+    for name, device in devices.items():
+        values = device["values"]
+        drawn = sizes.get(name)
+        if drawn is None or drawn != (device["model"], values["w"], values["l"], int(values.get("ng", 1))):
+            fail("%s differs from the table" % name)
+    if set(devices) != set(sizes):
+        fail("%s not in the schematic" % ", ".join(sorted(set(sizes) - set(devices))))
 
 
 class Cell:
@@ -48,13 +67,15 @@ class Cell:
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(name)
         self.layer = {layer: self.layout.layer(*number) for layer, number in LAYERS.items()}
+        # rect and label draw into target, which a script can point at a subcell
+        self.target = self.top
 
     def rect(self, layer, x1, y1, x2, y2):
-        self.top.shapes(self.layer[layer]).insert(
+        self.target.shapes(self.layer[layer]).insert(
             pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
     def label(self, layer, text, x, y):
-        self.top.shapes(self.layer[layer + ".text"]).insert(pya.DText(text, pya.DTrans(x, y)))
+        self.target.shapes(self.layer[layer + ".text"]).insert(pya.DText(text, pya.DTrans(x, y)))
 
     def contacts(self, x1, y1, x2, y2):
         # a centred grid of contacts at the kit's pitch

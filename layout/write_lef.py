@@ -1,7 +1,7 @@
 #------------------------------------------------------------------------------
 # write_lef.py  abstract of the hard macro, written from its GDS
 #------------------------------------------------------------------------------
-# Usage: write_lef.py build/gds/buffer.gds build/lef/buffer.lef
+# Usage: write_lef.py build/gds/buffer_core.gds build/lef/buffer_core.lef
 #
 # Size from the top cell's box, which starts at the origin; each pin from its shape on
 # the metal's pin layer and the label over it; an obstruction on every metal layer that
@@ -21,7 +21,7 @@ METALS = {
     "TopMetal1": ((126, 0), (126, 2), (126, 25)),
 }
 
-# Each port of the macro, as spice/buffer.spice lists them
+# Each port of the macro, as spice/buffer_core.spice lists them
 PINS = {
     "vdda": ("INOUT", "POWER"),
     "vssa": ("INOUT", "GROUND"),

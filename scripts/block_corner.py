@@ -33,7 +33,7 @@ PASSIVE = {None: "typ", "typ": "typ", "wcs": "wcs", "bcs": "bcs"}
 # the kit's diodes have no skewed corners, so sf and fs take the typical ones
 DIODE = {"ss": "ss", "ff": "ff"}
 
-CELLS = ["level_down", "bias_mirror", "bd_input", "fc_load", "classab_out"]
+CELLS = ["level_down", "bias_mirror", "bd_input", "fc_load", "classab_out", "gain_net"]
 
 
 def corners(path=LIMITS):

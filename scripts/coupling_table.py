@@ -7,7 +7,7 @@ import os
 import re
 import sys
 
-CELL = "buffer"
+CELL = "buffer_core"
 CONTROLS = ("en", "init", "en_a", "en_ab", "init_a", "init_ab")
 VICTIMS = ("x", "xoutput_gp", "inp", "inn")
 

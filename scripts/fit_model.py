@@ -473,12 +473,12 @@ def fit_model(blocks, cc, rz, vdd, temp_c, r_series):
 #------------------------------------------------------------------------------
 
 def model_card(params, osdi_module="buffer_model"):
-    """The buffer subcircuit on the compiled model."""
+    """The amplifier buffer_core on the compiled model."""
     lines = [
-        "* buffer on its Verilog-A model, parameters from scripts/fit_model.py",
-        ".subckt buffer vdda vssa inp inn out iref en init",
+        "* buffer_core on its Verilog-A model, parameters from scripts/fit_model.py",
+        ".subckt buffer_core vdda vssa inp inn out iref en init",
         "nmodel vdda vssa inp inn out iref en init buffer_fit",
-        ".ends buffer",
+        ".ends buffer_core",
         f".model buffer_fit {osdi_module}",
     ]
     lines += [f"+ {name:<11} = {params[name]:.6e}" for name in MODEL_PARAMETERS]

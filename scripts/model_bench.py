@@ -132,12 +132,15 @@ def probe_fields(netlist_text, instance="xin"):
 
 
 def well_lines(net="inp"):
-    """The macro's well diodes of one input, from the bench harness, to ground."""
+    """The macro's well diodes of one input, from buffer_loaded in the bench harness, to ground."""
     lines = []
+    inside = False
     with open(os.path.join(ROOT, "benches", "include", "harness.spice")) as handle:
         for line in handle:
             words = line.split("$")[0].split()
-            if len(words) >= 4 and words[3].lower() == "ddnwpsub" and words[1] == net:
+            if words and words[0].lower() in (".subckt", ".ends"):
+                inside = words[0].lower() == ".subckt" and words[1:2] == ["buffer_loaded"]
+            elif inside and len(words) >= 4 and words[3].lower() == "ddnwpsub" and words[1] == net:
                 lines.append(" ".join([words[0], net, "0", "ddnwpsub"] + words[4:]))
     if not lines:
         raise BenchError(f"no well diode of {net} in benches/include/harness.spice")
@@ -207,11 +210,11 @@ def run_blocks(corner, netlist_text):
 
 def transistor_loop(corner, netlist_text):
     """benches/ac.sp on the whole extracted macro, with the header and standard cells.
-    The netlist holds the macro, so the deck's own schematic of buffer is left out."""
-    if not re.search(r"^\.subckt\s+buffer\s", netlist_text, re.IGNORECASE | re.MULTILINE):
-        raise BenchError("the netlist holds no extracted buffer")
+    The netlist holds the macro, so the deck's own schematic of buffer_core is left out."""
+    if not re.search(r"^\.subckt\s+buffer_core\s", netlist_text, re.IGNORECASE | re.MULTILINE):
+        raise BenchError("the netlist holds no extracted buffer_core")
     with open(os.path.join(ROOT, "benches", "ac.sp")) as handle:
-        lines = [line for line in handle.read().splitlines() if "spice/buffer.spice" not in line]
+        lines = [line for line in handle.read().splitlines() if "spice/buffer_core.spice" not in line]
     deck = "\n".join(["* model transistor loop: benches/ac.sp at this corner", corner.includes()]
                      + lines[1:]).replace("$ROOT", ROOT)
     path = os.path.join(corner.folder, "loop_transistors.sp")

@@ -8,8 +8,9 @@ import math
 import os
 import sys
 
-MACRO           = "buffer"
-MACRO_INSTANCE  = "xbuffer"
+MACRO           = "buffer_core"
+MACRO_INSTANCE  = "xcore"
+NETWORK         = "xgain"
 BLOCKS          = {"xinput":    "input", "xload":       "load",  "xoutput": "output",
                    "xshift_en": "shift", "xshift_init": "shift", "xbias":   "bias"}
 MOSFETS         = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
@@ -238,8 +239,10 @@ def attribute(cells_text, devices, source="cells.spice"):
 
 def block_of(path, blocks):
     # The bench's surroundings hold the well diodes (xwell*), the reference sink and
-    # the drivers of en and init.
+    # the drivers of en and init; the gain network stands beside the amplifier.
     fields = path.split(".")[1:]
+    if NETWORK in fields[:-1]:
+        return "network"
     if MACRO_INSTANCE not in fields[:-1]:
         return "wells" if any(field.startswith("xwell") for field in fields[:-1]) else "harness"
 
@@ -293,4 +296,4 @@ if __name__ == "__main__":
         plot_path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "noise_devices.raw")
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
     sys.exit(main(plot_path, os.path.join(os.path.dirname(plot_path), "cells.spice"),
-                  os.path.join(root, "spice", "buffer.spice")))
+                  os.path.join(root, "spice", "buffer_core.spice")))

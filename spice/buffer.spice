@@ -1,21 +1,20 @@
 *------------------------------------------------------------------------------
-* buffer.spice  top of the bulk-driven rail-to-rail buffer, as the macro is drawn
+* buffer.spice  the buffer with its gain network
 *------------------------------------------------------------------------------
-* The schematic that the drawn macro (layout/buffer.py) is compared with: the five cells
-* and nothing that the layout cannot have. The instance names are the layout's, so that a
-* net inside a cell is probed by the same name in both. The well junctions that the
-* extraction does not carry are in the benches' surroundings (benches/include/harness.spice).
+* The drawn amplifier buffer_core and the gain network gain_net, which is not drawn yet.
+* Its wires to the amplifier are estimated: about 100 um of Metal3 and Metal4 each at
+* about 0.1 fF/um, as in the macro's own channels.
 
-.subckt buffer vdda vssa inp inn out iref en init
+.subckt buffer vdda vssa inp out iref en init vcm eeg eeg_b
 
-* level shifters
-xshift_en   vdda vssa en   en_a   en_ab   level_down
-xshift_init vdda vssa init init_a init_ab level_down
+* amplifier, its inverting input on the network's fb
+xcore  vdda vssa inp fb out iref en init buffer_core
 
-* bias, input stage, summing load, output stage
-xbias   vdda vssa iref en en_a en_ab init init_a vbp vbg vbnc vbpc vqp vqn vqr init_ab vqg bias_mirror
-xinput  vdda vssa inp inn vbp vbg sp sn bd_input
-xload   vdda vssa sp sn vbnc vbpc x en init fc_load
-xoutput vdda vssa x out vqp vqn vqr en en_ab init init_ab vqg classab_out
+* gain of 1 or 10 about vcm
+xgain  vdda vssa out fb vcm eeg eeg_b gain_net
+
+* wires to the network
+cwfb   fb   vssa 10f
+cwout  out  vssa 10f
 
 .ends buffer

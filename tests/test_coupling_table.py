@@ -30,8 +30,8 @@ X4 init_ab init_a vdda vdda sg13_lv_pmos w=0.5u l=0.5u
 
 
 def netlist(capacitors, devices=DEVICES, ports="vdda vssa inp inn out iref en init"):
-    return (f"* cells\n{INVERTER}\n.subckt buffer {ports}\n{devices}{capacitors}"
-            ".ends buffer\n")
+    return (f"* cells\n{INVERTER}\n.subckt buffer_core {ports}\n{devices}{capacitors}"
+            ".ends buffer_core\n")
 
 
 def write(tmp_path, text):

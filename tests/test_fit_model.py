@@ -152,7 +152,7 @@ def test_fit_lists_every_parameter_of_the_model():
 def test_model_card_names_every_parameter():
     params, _ = fit(synthetic_blocks())
     card = fm.model_card(params)
-    assert ".subckt buffer vdda vssa inp inn out iref en init" in card
+    assert ".subckt buffer_core vdda vssa inp inn out iref en init" in card
     for name in fm.MODEL_PARAMETERS:
         assert re.search(rf"^\+ {name}\s+= ", card, re.M)
 

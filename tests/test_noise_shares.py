@@ -11,7 +11,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(os.path.dirname(HERE), "scripts"))
 import noise_shares  # noqa: E402
 
-PREFIX = "onoise_n.xdut.xbuffer."
+PREFIX = "onoise_n.xdut.xbuffer.xcore."
 
 #------------------------------------------------------------------------------
 # Small design
@@ -20,11 +20,11 @@ PREFIX = "onoise_n.xdut.xbuffer."
 # label, as in the drawn macro.
 
 TOP = """\
-.subckt buffer vdda vssa inp out
+.subckt buffer_core vdda vssa inp out
 xinput  vdda vssa inp vbg sp pair
 xload   vdda vssa sp vbg out mirror
 xoutput vssa out sp chain
-.ends buffer
+.ends buffer_core
 """
 
 CELLS = {
@@ -50,8 +50,8 @@ xr2 mid b vssa rhigh w=0.5u l=33u
 }
 
 EXTRACTED = """\
-* buffer, extracted
-.subckt buffer vdda vssa inp out
+* buffer_core, extracted
+.subckt buffer_core vdda vssa inp out
 X0 sp vbg xinput_cs inp sg13_lv_pmos ad=1p w=1u l=10u
 X1 xinput_cs vbg sp inp sg13_lv_pmos ad=1p w=1u l=10u
 X2 xinput_cs vbg vdda vdda sg13_lv_pmos w=1u l=5u
@@ -65,14 +65,14 @@ X8 vdda vdda vdda vdda sg13_lv_pmos w=1u l=10u
 C0 sp vssa 1f
 Rfloat0 net_9_3 0 1e15
 C1 net_9_3 vssa 1f
-.ends buffer
+.ends buffer_core
 """
 
 
 def write_design(folder, top=TOP, cells=None):
     for name, text in (cells or CELLS).items():
         (folder / f"{name}.spice").write_text(text)
-    path = folder / "buffer.spice"
+    path = folder / "buffer_core.spice"
     path.write_text(top)
     return str(path)
 
@@ -137,7 +137,7 @@ def test_length_tells_devices_on_the_same_nets_apart(tmp_path):
 
 
 def test_unmatched_device_is_an_error(tmp_path):
-    extracted = EXTRACTED.replace(".ends buffer", "X9 out vbg vssa vssa sg13_lv_nmos w=1u l=4u\n.ends buffer")
+    extracted = EXTRACTED.replace(".ends buffer_core", "X9 out vbg vssa vssa sg13_lv_nmos w=1u l=4u\n.ends buffer_core")
     with pytest.raises(ValueError, match="x9 .* matches no schematic device"):
         attribute(tmp_path, extracted)
 
@@ -152,13 +152,13 @@ def test_generated_net_name_cannot_stand_for_a_labelled_net(tmp_path):
 def test_ambiguous_device_is_an_error(tmp_path):
     # the same cell twice on the same top nets
     top = """\
-.subckt buffer vdda a b
+.subckt buffer_core vdda a b
 xinput vdda a b half
 xload  vdda a b half
-.ends buffer
+.ends buffer_core
 """
     cells = {"half": ".subckt half vdda in out\nxm out in vdda vdda sg13_lv_pmos w=1u l=1u\n.ends half\n"}
-    extracted = ".subckt buffer vdda a b\nX0 b a vdda vdda sg13_lv_pmos w=1u l=1u\n.ends buffer\n"
+    extracted = ".subckt buffer_core vdda a b\nX0 b a vdda vdda sg13_lv_pmos w=1u l=1u\n.ends buffer_core\n"
     with pytest.raises(ValueError, match=r"x0 matches devices of several blocks \(xinput.xm, xload.xm\)"):
         attribute(tmp_path, extracted, top=top, cells=cells)
 
@@ -180,7 +180,7 @@ def test_device_totals_leave_out_the_parts():
             "onoise_d.xdut.xwell1.douter": 3.0, "onoise_d.xdut.xwell1.douter_rs": 3.0,
             "onoise_d.xdut.xwell1.douteredge0": 4.0}
     assert noise_shares.device_totals(plot) == {
-        "n.xdut.xbuffer.x0.nsg13_lv_pmos": 1.0, "n.xdut.xbuffer.x6.nr1": 2.0,
+        "n.xdut.xbuffer.xcore.x0.nsg13_lv_pmos": 1.0, "n.xdut.xbuffer.xcore.x6.nr1": 2.0,
         "d.xdut.xwell1.douter": 3.0, "d.xdut.xwell1.douteredge0": 4.0}
 
 
@@ -209,13 +209,18 @@ def test_devices_outside_the_macro_are_the_harness(tmp_path):
     assert noise_shares.block_of("n.xdut.xref.xdiode1.nsg13_lv_nmos", blocks) == "harness"
     assert noise_shares.block_of("n.xdrive.xen.x0.nsg13_lv_pmos", blocks) == "harness"
     assert noise_shares.block_of("d.xdut.xwell3.doutcaparea", blocks) == "wells"
-    assert noise_shares.block_of("r.xdut.xbuffer.rfloat0", blocks) == "floating"
-    assert noise_shares.block_of("n.xdut.xbuffer.x7.nr1", blocks) == "output"
+    assert noise_shares.block_of("r.xdut.xbuffer.xcore.rfloat0", blocks) == "floating"
+    assert noise_shares.block_of("n.xdut.xbuffer.xcore.x7.nr1", blocks) == "output"
+
+
+def test_the_gain_network_is_booked_apart(tmp_path):
+    blocks = attribute(tmp_path)
+    assert noise_shares.block_of("r.xdut.xbuffer.xgain.xrf1.rrhigh", blocks) == "network"
 
 
 def test_device_missing_from_the_extraction_is_an_error(tmp_path):
     with pytest.raises(ValueError, match="x42"):
-        noise_shares.block_of("n.xdut.xbuffer.x42.nsg13_lv_nmos", attribute(tmp_path))
+        noise_shares.block_of("n.xdut.xbuffer.xcore.x42.nsg13_lv_nmos", attribute(tmp_path))
 
 
 def test_totals_that_miss_the_output_noise_are_an_error(tmp_path):

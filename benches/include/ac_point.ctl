@@ -4,13 +4,13 @@ if $point_ok = 0
   quit 1
 end
 
-let x = v(xdut.xbuffer.x)
-let gp_error = 1e3 * (v(xdut.xbuffer.xoutput_gp) - v(xdut.xbuffer.vqp))
+let x = v(xdut.xbuffer.xcore.x)
+let gp_error = 1e3 * (v(xdut.xbuffer.xcore.xoutput_gp) - v(xdut.xbuffer.xcore.vqp))
 let x_low_margin = 1e3 * (x - 8 * v(ut))
 let x_high_margin = 1e3 * (v(vdda) - 8 * v(ut) - x)
 let idd = -1e9 * i(vdda)
-let vqr_v = v(xdut.xbuffer.vqr)
-let replica_vsg_mv = 1e3 * (v(xdut.xbuffer.vqp) - vqr_v)
+let vqr_v = v(xdut.xbuffer.xcore.vqr)
+let replica_vsg_mv = 1e3 * (v(xdut.xbuffer.xcore.vqp) - vqr_v)
 echo "x_v = $&x"
 echo "x_low_margin_mv = $&x_low_margin"
 echo "x_high_margin_mv = $&x_high_margin"
@@ -26,7 +26,7 @@ if $same_plot = 0
   echo "the ac analysis made no plot"
   quit 1
 end
-let loop = -v(out) / v(inn)
+let loop = -v(fb) / v(inn)
 let loop_db = db(loop)
 let loop_phase = 180 / pi * cph(loop)
 wrdata loop.dat loop_db loop_phase

@@ -7,7 +7,7 @@ if $point_ok = 1
   if $same_plot = 0
     echo "level $step: the ac analysis made no plot"
   else
-    let loop_db = db(-v(out) / v(inn))
+    let loop_db = db(-v(fb) / v(inn))
     let gain_cm = -1000
     meas ac gain_cm find loop_db at=0.01
     echo "gain_db_level$step = $&gain_cm"

@@ -11,7 +11,7 @@ end
 set point_plot = "$curplot"
 let edge_swing_v = v(vddd)
 set edge_swing = "$&edge_swing_v"
-let x = v(xdut.xbuffer.x)
+let x = v(xdut.xbuffer.xcore.x)
 
 * ---- Fall of init in the wake-up ----
 
@@ -20,9 +20,9 @@ let x = v(xdut.xbuffer.x)
 * level just before the edge, because the wake-up is still settling its reset errors
 * afterwards.
 setplot $wake_plot
-let x = v(xdut.xbuffer.x)
-let gp = v(xdut.xbuffer.xoutput_gp)
-let inn = v(out)
+let x = v(xdut.xbuffer.xcore.x)
+let gp = v(xdut.xbuffer.xcore.xoutput_gp)
+let inn = v(xdut.xbuffer.fb)
 let half_swing = $edge_swing / 2
 let t_fall = vecmax(time * (v(init) gt half_swing))
 if t_fall < 1u | t_fall > vecmax(time) - 10u
@@ -65,9 +65,9 @@ foreach pin init en
     quit 1
   end
 
-  let x = v(xdut.xbuffer.x)
-  let gp = v(xdut.xbuffer.xoutput_gp)
-  let inn = v(out)
+  let x = v(xdut.xbuffer.xcore.x)
+  let gp = v(xdut.xbuffer.xcore.xoutput_gp)
+  let inn = v(xdut.xbuffer.fb)
   let start_error = abs(x[0] - {$point_plot}.x)
   if start_error > 0.1m
     echo "the step run from $pin did not start at the operating point"

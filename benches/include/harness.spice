@@ -52,29 +52,73 @@ cwire_en en vssa 20f
 cwire_init init vssa 20f
 .ends sequencer_drive
 
-* The buffer with its own reference sink and the 5 pF load of the next stage
-.subckt buffer_loaded vdda vssa inp inn out en init vddd
+* Reference of the gain setting: the chip's vcm at 0.3 V through 10 kOhm
+.subckt vcm_source vcm vssa
+vvcm vcm_src vssa 0.3
+rvcm vcm_src vcm 10k
+.ends vcm_source
+
+* Static gain setting through kit inverters on vddd: unity with eeg low, gain of 10 with it high
+.subckt unity_setting eeg eeg_b vddd vssa
+vset_b set_b vssa {vddd}
+xeeg eeg set_b vddd vssa sg13g2_inv_1
+xeeg_b eeg_b eeg vddd vssa sg13g2_inv_1
+.ends unity_setting
+
+.subckt eeg_setting eeg eeg_b vddd vssa
+vset_b set_b vssa 0
+xeeg eeg set_b vddd vssa sg13g2_inv_1
+xeeg_b eeg_b eeg vddd vssa sg13g2_inv_1
+.ends eeg_setting
+
+* The buffer with its own reference sink, vcm source and the 5 pF load of the next stage
+.subckt buffer_loaded vdda vssa inp out en init eeg eeg_b vddd
 xref iref vssa vddd iref_sink
-xbuffer vdda vssa inp inn out iref en init buffer
+xvcm vcm vssa vcm_source
+xbuffer vdda vssa inp out iref en init vcm eeg eeg_b buffer
 cload out vssa 5p
 
 * Well junctions that the extraction of the macro does not carry: the n-wells of the six
-* input devices of bd_input on inp and inn, and the well of the pseudo-resistor of
-* classab_out on vqp, reached inside the macro by its net's name. They stand here because
-* the sign-off reads no ddnwpsub inside a listed cell.
+* input devices of bd_input on inp and on the network's fb, and the well of the
+* pseudo-resistor of classab_out on vqp, reached inside the macro by its net's name. They
+* stand here because the sign-off reads no ddnwpsub inside a listed cell.
 xwell1 inp  vssa ddnwpsub w=5.3u l=32.5u $ two half-unit wells of 11.3u x 7.6u, same area and edge
 xwell3 inp  vssa ddnwpsub w=13u l=25u $ two fingers
 xwell5 inp  vssa ddnwpsub w=13u l=25u $ two fingers
-xwell2 inn  vssa ddnwpsub w=5.3u l=32.5u $ two half-unit wells
-xwell4 inn  vssa ddnwpsub w=13u l=25u $ two fingers
-xwell6 inn  vssa ddnwpsub w=13u l=25u $ two fingers
-xwellr xbuffer.vqp vssa ddnwpsub w=2u l=2u $ well of the pseudo-resistor
+xwell2 xbuffer.fb vssa ddnwpsub w=5.3u l=32.5u $ two half-unit wells
+xwell4 xbuffer.fb vssa ddnwpsub w=13u l=25u $ two fingers
+xwell6 xbuffer.fb vssa ddnwpsub w=13u l=25u $ two fingers
+xwellr xbuffer.xcore.vqp vssa ddnwpsub w=2u l=2u $ well of the pseudo-resistor
 .ends buffer_loaded
 
-* The same for the Verilog-A model, whose fit holds the input wells' capacitance
+* The buffer as above with its loop opened between fb and the amplifier's inn, for the
+* loop benches. buffer_split repeats the wrapper of spice/buffer.spice with inn apart.
+.subckt buffer_split vdda vssa inp inn fb out iref en init vcm eeg eeg_b
+xcore  vdda vssa inp inn out iref en init buffer_core
+xgain  vdda vssa out fb vcm eeg eeg_b gain_net
+cwfb   fb   vssa 10f
+cwout  out  vssa 10f
+.ends buffer_split
+
+.subckt buffer_opened vdda vssa inp inn fb out en init eeg eeg_b vddd
+xref iref vssa vddd iref_sink
+xvcm vcm vssa vcm_source
+xbuffer vdda vssa inp inn fb out iref en init vcm eeg eeg_b buffer_split
+cload out vssa 5p
+xwell1 inp  vssa ddnwpsub w=5.3u l=32.5u $ as in buffer_loaded
+xwell3 inp  vssa ddnwpsub w=13u l=25u
+xwell5 inp  vssa ddnwpsub w=13u l=25u
+xwell2 inn  vssa ddnwpsub w=5.3u l=32.5u
+xwell4 inn  vssa ddnwpsub w=13u l=25u
+xwell6 inn  vssa ddnwpsub w=13u l=25u
+xwellr xbuffer.xcore.vqp vssa ddnwpsub w=2u l=2u
+.ends buffer_opened
+
+* The amplifier on the Verilog-A model as a follower's core, whose fit holds the input
+* wells' capacitance
 .subckt model_loaded vdda vssa inp inn out en init vddd
 xref iref vssa vddd iref_sink
-xbuffer vdda vssa inp inn out iref en init buffer
+xbuffer vdda vssa inp inn out iref en init buffer_core
 cload out vssa 5p
 .ends model_loaded
 

@@ -22,7 +22,7 @@ if $same_plot = 0
 else
   let follower_error_mv = 1e3 * (v(out) - v(inp))
   let wake_difference_mv = follower_error_mv - $wake_error
-  let injection_vsd_mv = 1e3 * (v(xdut.xbuffer.xinput_cs) - max(v(xdut.xbuffer.sp), v(xdut.xbuffer.sn)))
+  let injection_vsd_mv = 1e3 * (v(xdut.xbuffer.xcore.xinput_cs) - max(v(xdut.xbuffer.xcore.sp), v(xdut.xbuffer.xcore.sn)))
   echo "follower_error_mv$point_tag = $&follower_error_mv"
   echo "wake_difference_mv$point_tag = $&wake_difference_mv"
   echo "injection_vsd_mv$point_tag = $&injection_vsd_mv"

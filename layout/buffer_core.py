@@ -1,9 +1,9 @@
 #------------------------------------------------------------------------------
-# buffer.py  the hard macro: the five drawn cells placed, joined and pinned
+# buffer_core.py  the drawn macro: five cells placed, joined and pinned
 #------------------------------------------------------------------------------
 # Reads build/gds/CELL.gds of the five drawn cells (make layout draws them first), places
 # them as the table says, joins the nets between them on planned tracks and writes
-# build/gds/buffer.gds. Metal3 runs north-south and Metal4 east-west; each pin of a cell
+# build/gds/buffer_core.gds. Metal3 runs north-south and Metal4 east-west; each pin of a cell
 # is taken up to Metal3 at the point of its wire nearest to the planned column that leaves
 # the cell clear of the cell's own Metal3 and of its capacitor plates. There is no router:
 # a pin with no such point, or two nets closer than the track space, stops the script.
@@ -15,7 +15,7 @@ import pya
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import cell_tools  # noqa: E402
 
-fail = cell_tools.failure("buffer.py")
+fail = cell_tools.failure("buffer_core.py")
 
 #------------------------------------------------------------------------------
 # Table: rings, rows, channels, pins
@@ -168,7 +168,7 @@ def box(x1, y1, x2, y2):
 #------------------------------------------------------------------------------
 layout = pya.Layout()
 layout.dbu = DBU
-top = layout.create_cell("buffer")
+top = layout.create_cell("buffer_core")
 layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
 
 sources = {}
@@ -517,5 +517,5 @@ for layer_name in ("Metal2", "Metal3", "Metal4"):
                     layer_name, net, other, near.bbox().to_dtype(DBU)))
 
 os.makedirs("build/gds", exist_ok=True)
-layout.write("build/gds/buffer.gds")
-print("buffer: %.2f x %.2f um, %.0f um2" % (width, height, width * height))
+layout.write("build/gds/buffer_core.gds")
+print("buffer_core: %.2f x %.2f um, %.0f um2" % (width, height, width * height))

@@ -15,19 +15,24 @@ extraction, with the wires between the cells extracted.
 
 ## 1 Block diagram
 
-The macro contains five leaf cells under the wrapper `buffer` (`spice/buffer.spice`).
+The buffer `buffer` (`spice/buffer.spice`) is the drawn amplifier `buffer_core`, which holds the five leaf
+cells, and the gain network `gain_net`, whose `fb` drives the amplifier's inverting input. With `eeg` low the
+network's S_unity closes the follower from `out`; with `eeg` high S_gain takes `fb` from the tap of a 9:1
+rhigh divider and S_ref ties its foot to `vcm`, so that `out` = `vcm` + 10 (`inp` - `vcm`). `gain_net` is a
+schematic cell, not drawn yet, and its wires to the amplifier are estimated loads in `spice/buffer.spice`.
 
 ```
-            1.2 V domain           |              0.6 V analog macro (buffer)
-                                   |
- en_req --> wake_seq --- en -------+--> level_down --> en_a, en_ab ---> clamps and start-up kicks
- clk32k --> (SV)     --- init -----+--> level_down --> init_ab -------> resets, precharge, boost copies
-            ready <--              |
-                                   |   iref --> bias_mirror --> vbp vbg vbnc vbpc vqp vqn vqr vqg
-                                   |
-                                   |   inp, inn --> bd_input --sp,sn--> fc_load --x--> classab_out --> out (5 pF)
-                                   |                                                   ^ Cc + Rz(rhigh)|
-                                   |                                                   +---------------+
+            1.2 V domain            |              0.6 V analog (buffer)
+                                    |
+ en_req  --> wake_seq --- en -------+--> level_down --> en_a, en_ab --> clamps and start-up kicks
+ eeg_req --> (SV)     --- init -----+--> level_down --> init_ab ------> resets, precharge, boost copies
+ clk32k  -->          --- eeg ------+--------------------------------------------+
+             ready <- --- eeg_b ----+------------------------------------------+ |
+                                    |   iref --> bias_mirror --> bias lines     | |
+                                    |                                           v v
+                                    |   inp --> buffer_core ----- out (5 pF) --> gain_net <-- vcm
+                                    |             ^ inn                            |
+                                    |             +--------------- fb -------------+
 ```
 
 The first stage has Gm = (3K + 2) gmb1, with gmb1 the bulk transconductance of the unit input device at 2.4 nA
