@@ -9,7 +9,7 @@ PYTHON    ?= python3
 JOBS      ?= $(shell nproc)
 TYPICAL   := build/signoff/typical
 
-.PHONY: all rtl typical test pytest signoff blocks crossings clean layout layout-png kit-rules \
+.PHONY: all rtl typical test pytest signoff blocks crossings ranges clean layout layout-png kit-rules \
         datasheet records flow-png
 
 all: rtl layout
@@ -118,6 +118,17 @@ crossings: rtl layout
 	    --out build/crossings/ss
 	-signoff sim $(CONFIG) ac wake --samples 0 --corner ff_hot --at vdd=0.55,0.65 --at temp=0,70 \
 	    --out build/crossings/ff
+
+# ---- Integration ranges, outside CI ----
+
+# The loop and the wake-up at every corner with a heavier load on out, and at the slow
+# and fast corners with iref beyond its range, for the README's integration rules.
+RANGES := build/ranges
+
+ranges: rtl layout
+	-signoff sim $(CONFIG) ac wake --samples 0 --at cload=7.5e-12,10e-12,15e-12 --out $(RANGES)/cload
+	-signoff sim $(CONFIG) ac wake --samples 0 --corner ss_cold --at iref=3e-9,3.5e-9 --out $(RANGES)/iref_low
+	-signoff sim $(CONFIG) ac wake --samples 0 --corner ff_hot --at iref=7e-9,8e-9 --out $(RANGES)/iref_high
 
 # ---- Long records of the model, outside CI ----
 

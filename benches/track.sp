@@ -13,14 +13,13 @@
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vrequest en_req 0 pwl(0 0 {t_wake} 0 {t_wake+200n} {vddd})
-xsequencer en_req en init ready vddd 0 sequencer_drive
+vrequest_eeg eeg_req 0 0
+xsequencer en_req eeg_req en init eeg eeg_b ready vddd 0 sequencer_drive
 
 vin in_src 0 sin({vdd/2} 50m 100 {t_sine})
 rin in_src inp 100k
 xdut vdda 0 inp out en init eeg eeg_b vddd buffer_loaded
 
-* unity setting
-xsetting eeg eeg_b vddd 0 unity_setting
 
 .control
 set well_buffers = ( xdut )

@@ -18,7 +18,8 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vrequest en_req 0 pwl(0 0 {t_wake1} 0 {t_wake1+200n} {vddd} {t_sleep} {vddd} {t_sleep+200n} 0
 + {t_wake2} 0 {t_wake2+200n} {vddd})
-xsequencer en_req en init ready vddd 0 sequencer_drive
+vrequest_eeg eeg_req 0 0
+xsequencer en_req eeg_req en init eeg eeg_b ready vddd 0 sequencer_drive
 
 * followers at 0.1 V, mid-rail and vdd - 0.1 V
 vin_low in_low_src 0 0.1
@@ -31,8 +32,6 @@ vin_high in_high_src 0 {vdd - 0.1}
 rin_high in_high_src in_high 100k
 xhigh vdda 0 in_high out_high en init eeg eeg_b vddd buffer_loaded
 
-* unity setting
-xsetting eeg eeg_b vddd 0 unity_setting
 
 .control
 set well_buffers = ( xlow xmid xhigh )

@@ -554,3 +554,36 @@ Each note gives what was seen, its cause and the fix. The runs named are the blo
    cell's own Via2 to a Metal3 trunk, 0.025 um away, and the two vias merged into a shape that the kit's
    V2.a refuses. Moved 0.45 um aside, the new column left a 0.17 um notch to the trunk (M3.b). A column
    that meets a via of the cell on its pin's wire now starts on that via.
+
+8 Gain setting
+--------------
+
+8.1 Output levels beyond the rails
+   The window of x in the gain setting was first read with out at vcm - 0.2 V and vcm + 0.2 V for vcm
+   of 0.25 and 0.35 V. At ss_cold the supply is 0.55 V, so the points asked for out at 0.05 V and 0.55 V,
+   and x fell 32 mV below its window with out at the rail. The points now stop 0.1 V from either rail,
+   the output range of the unity setting, and ss_cold gives 16.6 mV.
+
+8.2 The rail read from an ac plot
+   The points' levels took v(vdda) after the ac analysis, where it is a small-signal vector of zeros, and
+   every point of the window failed to parse. The rail is now read from the operating point before the
+   ac analysis.
+
+8.3 Well diodes read twice
+   The model bench copies the macro's well diodes of inp from the bench harness. Once the harness held a
+   second wrapper with the loop opened, each diode was copied twice with the same name, and the first-stage
+   deck stopped. The bench now reads the diodes of buffer_loaded alone.
+
+8.4 Leakage of the mode switches
+   S_unity and S_gain leak 2.9 pA at tt and 26.7 pA at ff_hot when open, against an aim of 1 pA. The plan
+   took the leakage of an open switch from the sg13_hv NMOS alone, but the sg13_lv PMOS of each gate has
+   its gate at vddd when open and tunnels through its drain overlap, 0.76 pA per um at tt and 5.7 pA per
+   um at ff_hot, independent of its length. 4 um is the least PMOS that holds S_unity below 0.2 MOhm at
+   ss, 0 C, 0.65 V. A PMOS gate at vdda, an sg13_hv PMOS and a least-width PMOS in S_gain were tried in
+   the block bench and were worse or too slow (``signoff/pending``). In the gain setting the leakage
+   gives 50 to 60 uV at the input at ff_hot.
+
+8.5 The window of x at ff_hot in the gain setting
+   With out at vcm + 0.2 V at ff_hot the network draws its current from MNO's share, because MPO is held
+   at DC, and x falls 26 to 30 mV below its window, which it already misses by 13 mV in the unity
+   setting. out then stands 14.7 mV short of its level. The row stands in ``signoff/pending``.

@@ -30,9 +30,9 @@ set_timing_derate -late  -cell_delay -net_delay 1.05
 # ---- Port delays ----
 
 # The budgets count from the registers' mean clock arrival once the tree is built.
-# A neighbour's register on the same clock launches en_req and rst_n 0.1 to 2 ns after
-# its edge (clock to Q and wire), and captures en, init and ready with 2 ns of setup and
-# wire and no hold requirement.
+# A neighbour's register on the same clock launches en_req, eeg_req and rst_n 0.1 to
+# 2 ns after its edge (clock to Q and wire), and captures en, init, ready, eeg and eeg_b
+# with 2 ns of setup and wire and no hold requirement.
 source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk]
 

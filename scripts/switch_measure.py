@@ -17,6 +17,7 @@ import sys
 from wake_measure import MeasureError, crossings, digital_swing, read_table, settle_time
 
 COLUMNS = ("time", "en", "eeg", "ready", "out")
+GUARD = 1e-6
 
 
 def events(columns):
@@ -36,8 +37,9 @@ def events(columns):
     changes.sort()
     if not any(kind == "to_unity" for _, kind in changes) or not any(kind == "to_eeg" for _, kind in changes):
         raise MeasureError("the run holds no change of the setting in both directions")
+    # a span ends just before the next event, whose edge moves out within nanoseconds
     starts = [(wakes[0], "wake")] + changes
-    stops = [t for t, _ in starts[1:]] + [time[-1]]
+    stops = [t - GUARD for t, _ in starts[1:]] + [time[-1]]
     return [(kind, start, stop) for (start, kind), stop in zip(starts, stops)]
 
 
@@ -52,7 +54,7 @@ def measure(columns):
     results = []
     for kind, start, stop in events(columns):
         exit_time, settled = settle_time(time, columns["out"], start, stop)
-        rises = [t for t in ready_rises if start < t <= stop]
+        rises = [t for t in ready_rises if start < t <= stop + GUARD]
         if not rises:
             raise MeasureError(f"ready does not rise after the {kind} at {start * 1e3:.3f} ms")
         results.append((kind, exit_time - start, rises[0] - start, settled))

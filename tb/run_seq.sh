@@ -1,6 +1,6 @@
 #!/bin/sh
 #------------------------------------------------------------------------------
-# run_seq.sh  sequencer testbench under Icarus, both parameter sets
+# run_seq.sh  sequencer testbench under Icarus, three parameter sets
 #------------------------------------------------------------------------------
 
 # SEQ_BENCH names another testbench file, for the tests of this script.
@@ -30,16 +30,18 @@ cd "$work" || die "cannot enter $work"
 
 # ---- Runs ----
 
-# the product's N_INIT and N_SETTLE first
+# The product's counts come first. The small sets keep N_MODE and N_EEG apart and on
+# either side of each other, so that a count taken for the other is seen.
 total_failures=0
 total_checks=0
 
-for counts in "4 5" "2 3"; do
+for counts in "4 5 70 70" "2 3 6 4" "3 2 4 7"; do
     set -- $counts
-    name=init$1_settle$2
+    name=init$1_settle$2_mode$3_eeg$4
 
     if ! iverilog -g2012 -o $name.vvp -s wake_seq_tb \
             -P wake_seq_tb.N_INIT=$1 -P wake_seq_tb.N_SETTLE=$2 \
+            -P wake_seq_tb.N_MODE=$3 -P wake_seq_tb.N_EEG=$4 \
             "$root/rtl/wake_seq.sv" "$bench" > $name.compile.log 2>&1; then
         cat $name.compile.log >&2
         die "compile of $name failed"

@@ -8,7 +8,8 @@ import subprocess
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 
 STUB = """`timescale 1us / 1ns
-module wake_seq_tb #(parameter int N_INIT = 4, parameter int N_SETTLE = 5);
+module wake_seq_tb #(parameter int N_INIT = 4, parameter int N_SETTLE = 5,
+                    parameter int N_MODE = 70, parameter int N_EEG = 70);
     initial begin
 {body}
         $finish;
@@ -42,5 +43,5 @@ def test_unparsed_line(tmp_path):
 def test_compile_error(tmp_path):
     result = run(tmp_path, "        this is not verilog;")
     assert result.returncode != 0
-    assert "compile of init4_settle5 failed" in result.stderr
+    assert "compile of init4_settle5_mode70_eeg70 failed" in result.stderr
     assert "failures =" not in result.stdout

@@ -29,7 +29,7 @@ cwire_init init vssa 20f
 
 * Sequencer in Icarus through d_cosim, clocked by the 32.768 kHz bench clock
 * The clock stops at t_clock_stop: each edge costs many time steps, and the logic is idle once ready is up.
-.subckt sequencer_drive en_req en init ready vddd vssa
+.subckt sequencer_drive en_req eeg_req en init eeg eeg_b ready vddd vssa
 vclock clock_raw vssa pulse(0 {vddd} {t_clock/2} 200n 200n {t_clock/2-200n} {t_clock})
 vclock_gate clock_gate vssa pwl(0 1 {t_clock_stop} 1 {t_clock_stop+1u} 0)
 bclock clock_src vssa v = v(clock_raw) * v(clock_gate)
@@ -38,18 +38,23 @@ cclock clock vssa 20f
 vreset reset_src vssa pwl(0 0 2u 0 2.2u {vddd})
 rreset reset_src reset_n 10k
 rrequest en_req request 10k
+rrequest_eeg eeg_req request_eeg 10k
 aclock [clock] [clock_d] clock_bridge
 .model clock_bridge adc_bridge in_low={vddd/2} in_high={vddd/2}
-ainputs [reset_n request] [reset_d request_d] input_bridge
+ainputs [reset_n request request_eeg] [reset_d request_d request_eeg_d] input_bridge
 .model input_bridge adc_bridge in_low={0.3*vddd} in_high={0.7*vddd}
-asequencer [clock_d reset_d request_d] [~en_bd ~init_bd ready_d] wake_seq_vvp
+asequencer [clock_d reset_d request_d request_eeg_d] [~en_bd ~init_bd ready_d ~eeg_bd ~eeg_b_bd] wake_seq_vvp
 .model wake_seq_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/wake_seq.vvp"]
-aoutputs [en_bd init_bd ready_d] [en_b init_b ready] output_bridge
+aoutputs [en_bd init_bd ready_d eeg_bd eeg_b_bd] [en_b init_b ready eeg_inv eeg_b_inv] output_bridge
 .model output_bridge dac_bridge out_low=0 out_high={vddd} t_rise=20n t_fall=20n
 xen en en_b vddd vssa sg13g2_inv_1
 xinit init init_b vddd vssa sg13g2_inv_1
+xeeg eeg eeg_inv vddd vssa sg13g2_inv_1
+xeeg_b eeg_b eeg_b_inv vddd vssa sg13g2_inv_1
 cwire_en en vssa 20f
 cwire_init init vssa 20f
+cwire_eeg eeg vssa 20f
+cwire_eeg_b eeg_b vssa 20f
 .ends sequencer_drive
 
 * Reference of the gain setting: the chip's vcm at 0.3 V through 10 kOhm
@@ -76,7 +81,7 @@ xeeg_b eeg_b eeg vddd vssa sg13g2_inv_1
 xref iref vssa vddd iref_sink
 xvcm vcm vssa vcm_source
 xbuffer vdda vssa inp out iref en init vcm eeg eeg_b buffer
-cload out vssa 5p
+cload out vssa {cload}
 
 * Well junctions that the extraction of the macro does not carry: the n-wells of the six
 * input devices of bd_input on inp and on the network's fb, and the well of the
@@ -104,7 +109,7 @@ cwout  out  vssa 10f
 xref iref vssa vddd iref_sink
 xvcm vcm vssa vcm_source
 xbuffer vdda vssa inp inn fb out iref en init vcm eeg eeg_b buffer_split
-cload out vssa 5p
+cload out vssa {cload}
 xwell1 inp  vssa ddnwpsub w=5.3u l=32.5u $ as in buffer_loaded
 xwell3 inp  vssa ddnwpsub w=13u l=25u
 xwell5 inp  vssa ddnwpsub w=13u l=25u
@@ -119,7 +124,7 @@ xwellr xbuffer.xcore.vqp vssa ddnwpsub w=2u l=2u
 .subckt model_loaded vdda vssa inp inn out en init vddd
 xref iref vssa vddd iref_sink
 xbuffer vdda vssa inp inn out iref en init buffer_core
-cload out vssa 5p
+cload out vssa {cload}
 .ends model_loaded
 
 * Power-down until t_on, then en high and init high for t_init, as a wake-up does. The run

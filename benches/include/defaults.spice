@@ -1,0 +1,2 @@
+* defaults.spice  bench parameters that a run may set with --at
+.param cload=5p

@@ -113,25 +113,42 @@ schematic view.
 
 ## 4 Integration rules
 
-The table below lists the pins of `buffer`, with their place on the macro's edge as the LEF gives it (origin
-at the south-west corner, macro 250.48 x 253.425 um). Signal pins are 0.3 um wide and 2 um deep.
+The table below lists the pins of `buffer`.
 
-| Pin | Direction | Level | Function | Edge, layer, place |
-|---|---|---|---|---|
-| `vdda` | supply | 0.55 to 0.65 V | analog supply, a ring 3 to 5 um inside the edge | west, Metal4, y 70 to 74 um |
-| `vssa` | supply | 0 V | analog ground, the outer ring, 0 to 2 um | west, Metal3, y 62 to 66 um |
-| `inp` | input | rail to rail | non-inverting input, the n-wells of one side of the input stage | south, Metal3, x 190.98 um |
-| `inn` | input | rail to rail | inverting input, tied to `out` in the follower | south, Metal3, x 184.98 um |
-| `out` | output | rail to rail | drives up to 5 pF, high impedance in power-down | west, Metal4, y 98.35 um |
-| `iref` | input | near `vdda` | reference current, 5 nA nominal, drawn out of the pin | north, Metal3, x 91.0 um |
-| `en` | input | 0 or 1.2 V | 1 enables the bias, 0 is power-down | east, Metal4, y 109.55 um |
-| `init` | input | 0 or 1.2 V | 1 precharges `out` to mid-rail, resets both output gates and boosts the bias | east, Metal4, y 110.35 um |
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| `vdda`, `vssa` | supply | 0.55 to 0.65 V | analog supply and ground |
+| `inp` | input | rail to rail | non-inverting input, the n-wells of one side of the input stage |
+| `out` | output | rail to rail | drives up to 5 pF, high impedance in power-down |
+| `iref` | input | near `vdda` | reference current, 5 nA nominal, drawn out of the pin |
+| `en` | input | 0 or 1.2 V | 1 enables the bias, 0 is power-down |
+| `init` | input | 0 or 1.2 V | 1 precharges `out` to mid-rail, resets both output gates and boosts the bias |
+| `vcm` | input | 0.25 to 0.35 V | reference of the gain setting, driven through at most 10 kOhm; it sinks or sources (`out` - `vcm`) / 40 MOhm |
+| `eeg`, `eeg_b` | input | 0 or 1.2 V | 1 and 0 select the gain of 10 about `vcm`, 0 and 1 the follower |
+
+The drawn macro `buffer_core` has the pins of the amplifier, `inn` in place of the network's pins, at the
+places on its edge that its LEF gives (origin at the south-west corner, 250.48 x 253.425 um). Signal pins are
+0.3 um wide and 2 um deep.
+
+| Pin | Edge, layer, place |
+|---|---|
+| `vdda` | west, Metal4, y 70 to 74 um, a stub to the ring 3 to 5 um inside the edge |
+| `vssa` | west, Metal3, y 62 to 66 um, on the outer ring, 0 to 2 um |
+| `inp` | south, Metal3, x 190.98 um |
+| `inn` | south, Metal3, x 184.98 um |
+| `out` | west, Metal4, y 98.35 um |
+| `iref` | north, Metal3, x 91.0 um |
+| `en` | east, Metal4, y 109.55 um |
+| `init` | east, Metal4, y 110.35 um |
 
 The sequencer `rtl/wake_seq.sv` raises `en` and `init` three clock cycles after `en_req`, drops `init` after
 `N_INIT` = 4 cycles and raises `ready` after `N_SETTLE` = 5 more, 366 us after a request that arrives just
-after a clock edge. The sequencer cannot see `vdda`, so the chip must raise `en_req` only while `vdda` is
-within 0.55 to 0.65 V and drop it before `vdda` leaves that range. No wire of the chip may cross the macro:
-its LEF (`build/lef/buffer.lef`, written by `make layout`) obstructs Metal1 to TopMetal1 over the whole box but
+after a clock edge. With `eeg_req` high the wake-up counts `N_EEG` = 70 cycles after `init` instead, and
+every change of the synchronised `eeg_req` drops `ready`, switches `eeg` and `eeg_b` and counts `N_MODE` = 70
+cycles into the gain setting or `N_SETTLE` back to the follower, also during a wake-up. `eeg` stays low while
+`en` is low. The sequencer cannot see `vdda`, so the chip must raise `en_req` only while `vdda` is within 0.55
+to 0.65 V and drop it before `vdda` leaves that range. No wire of the chip may cross the macro: its LEF
+(`build/lef/buffer_core.lef`, written by `make layout`) obstructs Metal1 to TopMetal1 over the whole box but
 the pins, because `x`, `gp` and the bias lines run on Metal3 and Metal4 without a shield.
 
 ## 5 Files
