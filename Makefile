@@ -108,15 +108,15 @@ blocks:
 	    grep -E '^[a-z_0-9]+ *= ' $(BLOCK_DIR)/$$name.log || echo "$$name at $(CORNER): no figures"; \
 	done
 
-# The buffer's loop at every combination of slow or fast process with either end of the
+# The buffer's loop, wake-up and gain setting at every combination of slow or fast process with either end of the
 # supply and temperature ranges; passive crossings have no sign-off corner, so they are
 # covered by the block benches alone. A missed row makes signoff sim exit non-zero, and the
 # next run still goes on, so that all are recorded.
 crossings: rtl layout
 	@for corner in $(CROSSINGS); do $(MAKE) --no-print-directory blocks CORNER=$$corner; done
-	-signoff sim $(CONFIG) ac wake --samples 0 --corner ss_cold --at vdd=0.55,0.65 --at temp=0,70 \
+	-signoff sim $(CONFIG) ac wake eeg_ac eeg_switch --samples 0 --corner ss_cold --at vdd=0.55,0.65 --at temp=0,70 \
 	    --out build/crossings/ss
-	-signoff sim $(CONFIG) ac wake --samples 0 --corner ff_hot --at vdd=0.55,0.65 --at temp=0,70 \
+	-signoff sim $(CONFIG) ac wake eeg_ac eeg_switch --samples 0 --corner ff_hot --at vdd=0.55,0.65 --at temp=0,70 \
 	    --out build/crossings/ff
 
 # ---- Integration ranges, outside CI ----

@@ -20,6 +20,11 @@ vin in_src 0 sin({vdd/2} 50m 100 {t_sine})
 rin in_src inp 100k
 xdut vdda 0 inp out en init eeg eeg_b vddd buffer_loaded
 
+* In power-down out is high-impedance, and the gain network and fb float on it. At sf the
+* first operating point failed there, and the transient stopped at 20 ns; a first guess
+* near the level that power-down leaves lets it converge.
+.nodeset v(out)=0.12 v(xdut.xbuffer.fb)=0.12
+
 
 .control
 set well_buffers = ( xdut )

@@ -23,7 +23,8 @@ hand-written SPICE subcircuit on the kit's devices, and every block is drawn fro
 blocks are assembled into one drawn macro of 250.48 x 253.425 um with a supply ring and its pins on the edge,
 signed off as a whole, with a LEF for the chip's floorplan (section 10).
 
-The block diagram below shows the five leaf cells under the wrapper ``buffer`` and the sequencer.
+The block diagram below shows the five leaf cells of the drawn amplifier ``buffer_core`` and the sequencer.
+In ``buffer`` the gain network ``gain_net`` closes the loop from ``out`` to the inverting input (section 2).
 
 .. code-block:: text
 
@@ -41,7 +42,9 @@ The block diagram below shows the five leaf cells under the wrapper ``buffer`` a
 2 Pins
 ------
 
-The macro ``buffer`` (``spice/buffer.spice``) has the pins below, in the order of its subcircuit.
+The buffer ``buffer`` (``spice/buffer.spice``) has the pins below, in the order of its subcircuit. It is the
+drawn amplifier ``buffer_core`` with the gain network ``gain_net``, which closes the follower inside with
+``eeg`` low and sets a gain of 10 about ``vcm`` with ``eeg`` high.
 
 .. list-table::
    :header-rows: 1
@@ -63,10 +66,6 @@ The macro ``buffer`` (``spice/buffer.spice``) has the pins below, in the order o
      - input
      - rail to rail
      - non-inverting input, the n-wells of one side of the input stage
-   * - ``inn``
-     - input
-     - rail to rail
-     - inverting input, tied to ``out`` in the follower
    * - ``out``
      - output
      - rail to rail
@@ -83,8 +82,17 @@ The macro ``buffer`` (``spice/buffer.spice``) has the pins below, in the order o
      - input
      - 0 or 1.2 V
      - high precharges ``out`` to mid-rail, resets both output gates and boosts the bias
+   * - ``vcm``
+     - input
+     - 0.25 to 0.35 V
+     - reference of the gain setting, through at most 10 kOhm
+   * - ``eeg``, ``eeg_b``
+     - input
+     - 0 or 1.2 V
+     - ``eeg`` high and ``eeg_b`` low select the gain of 10, the reverse the follower
 
-The pin map below gives each pin's place on the macro's edge, from the LEF that ``layout/write_lef.py`` writes
+The drawn macro ``buffer_core`` has the pins of the amplifier, with ``inn`` where the buffer has the
+network's pins. The pin map below gives each pin's place on its edge, from the LEF that ``layout/write_lef.py`` writes
 from the GDS, with the origin at the south-west corner of the 250.48 x 253.425 um macro. Each signal pin is a
 0.3 um wide, 2 um deep shape at the edge; each supply pin is 4 um along the edge on its ring. The LEF
 obstructs every metal from Metal1 to TopMetal1 over the macro but the pins.
@@ -148,9 +156,12 @@ The sequencer ``wake_seq`` (``rtl/wake_seq.sv``) sits in the 1.2 V domain and ha
    * - ``en_req``
      - input
      - wake-up request, asynchronous, synchronised by two flip-flops
-   * - ``en``, ``init``
+   * - ``eeg_req``
+     - input
+     - request of the gain setting, asynchronous, synchronised by two flip-flops
+   * - ``en``, ``init``, ``eeg``, ``eeg_b``
      - output
-     - to the pins of the same names of ``buffer``
+     - to the pins of the same names of ``buffer``; ``eeg`` stays low while ``en`` is low
    * - ``ready``
      - output
      - high once the output has settled
@@ -527,7 +538,7 @@ the two groups.
 10.1 The macro
 ~~~~~~~~~~~~~~
 
-``layout/buffer.py`` assembles the macro from the five drawn cells in three rows, from one table of rows,
+``layout/buffer_core.py`` assembles the macro ``buffer_core`` from the five drawn cells in three rows, from one table of rows,
 channels, spines and pins, with straight metal and no router: Metal3 runs north to south and Metal4 east to
 west. The input stage is the south row, farthest from the control lines. The output stage, mirrored so that
 its pins face north, the summing load and the two level shifters form the middle row, and the bias mirror
@@ -537,10 +548,10 @@ and the control lines take the north tracks behind a second ``vssa`` track. ``vs
 edge) and ``vdda`` (3 to 5 um) form a ring of Metal3 sides and Metal4 bands, 2 um wide for a macro current
 of about 0.13 uA. The macro is 250.48 x 253.425 um (63478 um2). Its pins are in section 2.
 
-``layout/write_lef.py`` writes the abstract ``build/lef/buffer.lef`` from the GDS: the size, each pin with
+``layout/write_lef.py`` writes the abstract ``build/lef/buffer_core.lef`` from the GDS: the size, each pin with
 its layer and shape from the pin shapes and labels, and on each metal from Metal1 to TopMetal1 an
 obstruction of the whole box but the pins. ``signoff run signoff/macro.toml`` at commit 8f75390 passes DRC
-and LVS of the whole macro (every device of the five cells against ``spice/buffer.spice``), the extraction
+and LVS of the whole macro (every device of the five cells against ``spice/buffer_core.spice``), the extraction
 and the check of the LEF, and the rows below, each on the whole extracted macro at the five corners.
 
 .. list-table::
@@ -592,7 +603,7 @@ at ff_hot are 1.64 fF from ``init`` to ``x``, 0.88 fF from ``init_ab`` to ``gp``
 ``x``, 0.61 fF from ``init`` to ``gp`` and 0.44 fF from ``en_ab`` to ``x``; no control line couples to
 ``inp`` or ``inn``. The macro is shown below.
 
-.. image:: plots/buffer_layout.png
+.. image:: plots/buffer_core_layout.png
 
 The drawn blocks are shown below.
 

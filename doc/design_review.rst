@@ -351,7 +351,7 @@ and from ``signoff run`` on each block's configuration at the same commit, unles
      - The wires between the cells were estimated loads in ``buffer_core``, and no layout joined the cells,
        so a long run on ``x``, ``gp`` or a bias line, or a control line beside one, was not seen by any row.
      - high
-     - ``layout/buffer.py`` places the cells so that the runs on ``x``, ``sp``, ``sn`` and the bias lines
+     - ``layout/buffer_core.py`` places the cells so that the runs on ``x``, ``sp``, ``sn`` and the bias lines
        stay in the channels between neighbouring rows, with the output pair's replicas on the bias mirror's
        south edge facing the output stage and the input stage in the row farthest from ``en`` and ``init``.
        The benches simulate the whole extraction.
@@ -403,3 +403,59 @@ and from ``signoff run`` on each block's configuration at the same commit, unles
      - Planned columns for the output stage's east pins, columns that start on a cell's own via, and the
        supply pins 4 um apart.
      - ``macro``: DRC, LVS and the LEF check pass. ``kit_rules.py`` passes on the macro.
+
+7 Review of the gain setting
+----------------------------
+
+The plan of the gain setting was reviewed before it was built, and the findings R29 to R33 below came from
+that review. The buffer is now the drawn amplifier ``buffer_core`` with the schematic gain network
+``gain_net``, and every bench of ``signoff/buffer.toml`` drives ``vcm`` from 0.3 V through 10 kOhm. Results
+are from the CI run of commit e6dd459 (``signoff run signoff/buffer.toml``, amplifier extracted, network as
+its schematic) and from ``make blocks`` at every corner and crossing for ``gain_net`` alone, unless another
+run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and result
+   * - R29
+     - The network's DC current comes out of MNO alone and pushes ``x`` out of its window (ff_hot, 10 MOhm).
+     - high
+     - Network of ten 4 MOhm rhigh units and an output range of ``vcm`` +- 0.2 V, no nearer a rail than
+       0.1 V.
+     - ``eeg_ac``: least margin of ``x`` 16.6 mV (ss_cold) to 66.8 mV (sf), but -30.4 mV at ff_hot, where
+       ``x`` already misses its window by 13 mV in the follower (``signoff/pending``).
+   * - R30
+     - The gain error budget did not add up: loaded loop gain, the ``vcm`` source, S_ref and the ratio's
+       mismatch all of one sign.
+     - high
+     - Ru of 4 MOhm, S_ref 200 um wide (2.6 kOhm at ss_cold, 0.082 % of Ru at ss_bcs), ``vcm`` through
+       10 kOhm in every bench.
+     - ``eeg_ac``: 19.913 (ff_hot) to 19.972 dB (ss_cold), and 19.903 to 20.009 dB over 30 samples at tt.
+       Planted fault ``gain_tap_one_unit_off`` is caught by ``eeg_gain_db``.
+   * - R31
+     - A change of setting late in a wake-up let ``ready`` rise before ``out`` settled.
+     - high
+     - Every change of the synchronised ``eeg_req`` drops ``ready``, switches the setting and restarts
+       the count of the new setting from that edge.
+     - ``seq``: the testbench changes the request at every half cycle of a wake-up in both directions,
+       including the last cycle before ``ready``, 0 failures. ``eeg_switch``: ``ready`` 84.5 us or more
+       after ``out`` settles.
+   * - R32
+     - A 1.5 ms change of setting missed at the slowest crossing.
+     - medium
+     - 2.5 ms for a change and for a wake-up in the setting, ``N_MODE`` = ``N_EEG`` = 70 cycles.
+     - ``eeg_switch``: a change settles within 833.5 to 1323.0 us, a wake-up within 971.7 to 1586.3 us and
+       ``ready`` at 2258.3 us.
+   * - R33
+     - 1 MOhm of S_unity costs the locked phase margin.
+     - high
+     - S_unity of a 12 um sg13_hv NMOS and a 4 um sg13_lv PMOS, at most 0.138 MOhm at every level and
+       corner (``benches/blocks/gain_net.sp``).
+     - ``ac``: phase margin with S_unity in the loop 65.4 to 71.7 deg over the corners, 66.5 deg at worst
+       over 30 samples at tt. ``eeg_loop``: 85.2 to 86.4 deg.

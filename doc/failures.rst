@@ -474,7 +474,7 @@ Each note gives what was seen, its cause and the fix. The runs named are the blo
    each column runs to the cell's edge, so the seven must stand a pitch apart across the group. Searched one
    by one from their own preferred places, vqg took the only place where en could leave, 0.3 um clear of x's
    via stack to Cq. In ``fc_load`` the column of sp blocked the 0.3 um pad of init in the same way. The
-   seven columns are now planned a pitch apart in the table of ``layout/buffer.py``, in the one order that
+   seven columns are now planned a pitch apart in the table of ``layout/buffer_core.py``, in the one order that
    fits every pin's wire, and sp leaves 6 um east of init.
 
 7.2 Probes into a cell on the flat extraction
@@ -496,7 +496,7 @@ Each note gives what was seen, its cause and the fix. The runs named are the blo
    same as on the separate blocks (75.5 % input stage, 24.1 % summing load).
 
 7.5 Well diodes outside the macro
-   LVS compares the macro with ``spice/buffer.spice``, which may hold nothing that the layout cannot have,
+   LVS compares the macro with ``spice/buffer_core.spice``, which may hold nothing that the layout cannot have,
    so the well junctions of the inputs and of the pseudo-resistor moved into the benches' surroundings,
    the latter on ``vqp`` inside the macro by its net's name. The model's loop would then have counted the
    input wells twice, because the model's fit holds their capacitance, so the model's decks use a wrapper

@@ -8,7 +8,7 @@ input stage drives sg13_lv PMOS pairs at their n-wells, split 1:2:2, and recycle
 cross-connected NMOS mirrors into a folded cascode, which raises the weak bulk transconductance without added
 current. A class-AB output with a quasi-floating PMOS gate drives 5 pF, compensated by a Miller capacitor with
 a nulling resistor. Every block is a hand-written SPICE subcircuit on the kit's devices, drawn from the kit's
-PCells and signed off on its own. The macro is drawn: `layout/buffer.py` places the five cells, joins them on
+PCells and signed off on its own. The macro is drawn: `layout/buffer_core.py` places the five cells, joins them on
 planned tracks inside a supply ring and puts its eight pins on the edge, 250.5 x 253.4 um, and `layout/write_lef.py`
 writes its abstract. The macro passes DRC and LVS as a whole, and every figure below comes from its whole
 extraction, with the wires between the cells extracted.
@@ -150,6 +150,18 @@ cycles into the gain setting or `N_SETTLE` back to the follower, also during a w
 to 0.65 V and drop it before `vdda` leaves that range. No wire of the chip may cross the macro: its LEF
 (`build/lef/buffer_core.lef`, written by `make layout`) obstructs Metal1 to TopMetal1 over the whole box but
 the pins, because `x`, `gp` and the bias lines run on Metal3 and Metal4 without a shield.
+
+The load on `out` and the reference current may leave their nominal values within the ranges below, over
+which the wake-up rows of the specification (output within 1 % and `ready` within 400 us, `ready` no earlier)
+and its phase margin of 55 deg hold, from `make ranges` at commit e6dd459 (whole amplifier extracted).
+
+| Quantity | Range | Worst figures at the end of the range | Beyond it |
+|---|---|---|---|
+| Load capacitance on `out` | up to 10 pF, every corner | phase margin 59.1 deg (ff_hot), output settled at 341.1 us and 24.6 us before `ready` (ss_cold) | at 15 pF the phase margin is 53.9 deg (tt) and `ready` rises 1.1 us before the output settles (ss_cold) |
+| Reference current `iref` | 3 nA at ss_cold to 8 nA at ff_hot | at 3 nA output settled at 333.9 us, 31.8 us before `ready`; at 8 nA phase margin 64.7 deg | not run |
+
+The project's own margins, 60 deg of phase margin and 40 us from the settled output to `ready`, hold up to
+7.5 pF (62.1 deg at ff_hot, 47.5 us at fs) and from 3.5 nA; at 3 nA the output settles 31.8 us before `ready`.
 
 ## 5 Files
 
