@@ -16,6 +16,10 @@ xdrive en init vddd 0 wake_drive
 vin inp 0 {vdd/2} ac 1
 xdut vdda 0 inp out en init eeg eeg_b vddd buffer_loaded
 
+* In power-down out is high-impedance, and the gain network and fb float on it; a first
+* guess near the level that power-down leaves lets the first operating point converge.
+.nodeset v(out)=0.12 v(xdut.xbuffer.fb)=0.12
+
 * unity setting
 xsetting eeg eeg_b vddd 0 unity_setting
 

@@ -224,19 +224,23 @@ are recorded in ``doc/crossings.rst``.
 ----------------------------
 
 The table below gives every row of the specification and the project's own rows with the figures of one
-``signoff run signoff/buffer.toml``, the sign-off run of commit 8f75390. Least and greatest are over the five corners, or
+``signoff run signoff/buffer.toml``, in the CI run of commit d11aee0. Least and greatest are over the five corners, or
 over 30 mismatch samples where the row says so, and the typical figure is the one at tt. The transistor rows
-simulate the whole macro extracted from its layout (capacitance only), with the wires between the blocks
-extracted. The well junctions of the inputs and of the pseudo-resistor stand in the benches' surroundings,
+simulate the drawn amplifier extracted from its layout (capacitance only), with the wires between the blocks
+extracted, and the gain network as its schematic. The well junctions of the inputs and of the pseudo-resistor stand in the benches' surroundings,
 because the extraction carries none. The sequencer's rows come from Icarus and from the routed
 layout of the stock flow. Rows marked stretch gate nothing, and a row marked missed stands in
-``signoff/pending`` with its reason.
+``signoff/pending`` with its reason. The two stretch rows read not measured, because in that run noise at sf
+and the gain over the input range at ff_hot found no first operating point with the gain network floating
+on ``out`` in power-down. With a first guess on ``out`` and ``fb`` (``doc/failures.rst``, 8.6) they give
+2.72 uV/rtHz at sf and 44.5 dB at ff_hot (``signoff sim`` of each bench at that corner), and at the other
+corners of the run 2.68 to 2.94 uV/rtHz and 58.7 to 68.7 dB.
 
 .. include:: datasheet_table.rst
 
 The input noise at 100 Hz is set by the first stage. The ``noise`` bench prints each block's share, and at
 ff_hot, the noisiest corner, the input stage carries 75.5 % of the noise power, the summing load 24.2 %, the
-output stage 0.2 % and the bias 0.1 % (``noise`` bench of the same run, whole macro extracted). Each device of
+output stage 0.2 %, the bias 0.1 % and the gain network less than 0.01 % (``noise`` bench of the same run). Each device of
 the flat extraction is booked to its block by matching it to a device of the schematic.
 
 The loop gain and phase at the five corners are plotted below, from the ``ac`` bench of the same run.
@@ -341,7 +345,8 @@ model and writes the card ``buffer_model.spice`` into its run folder. A top-leve
 ``pre_osdi buffer.osdi`` and includes that card, which defines ``buffer`` on the model.
 
 The table below compares the model with the transistors in the loop of the ``ac`` bench, from the ``model``
-bench of the sign-off run of commit 8f75390. The transistor figures are those of the whole macro extracted.
+bench of the CI run of commit d11aee0. The transistor figures are those of the amplifier extracted, in the loop
+of the ``ac`` bench with the gain network's S_unity.
 
 .. list-table::
    :header-rows: 1
@@ -354,29 +359,29 @@ bench of the sign-off run of commit 8f75390. The transistor figures are those of
      - sf
      - fs
    * - GBW, model / transistors (kHz)
-     - 8.57 / 8.63
-     - 7.09 / 7.14
-     - 9.41 / 9.42
-     - 8.60 / 8.65
-     - 8.51 / 8.56
+     - 8.57 / 8.48
+     - 7.09 / 7.02
+     - 9.41 / 9.26
+     - 8.60 / 8.50
+     - 8.51 / 8.42
    * - GBW error of the model (%)
-     - 0.65
-     - 0.68
-     - 0.08
-     - 0.65
-     - 0.62
+     - 1.11
+     - 1.07
+     - 1.65
+     - 1.11
+     - 1.13
    * - DC loop gain, model / transistors (dB)
      - 82.6 / 82.2
      - 87.5 / 87.3
-     - 73.6 / 73.2
-     - 82.8 / 82.6
-     - 82.2 / 81.8
+     - 73.6 / 73.1
+     - 82.8 / 82.5
+     - 82.2 / 81.7
    * - Phase margin, model / transistors (deg)
-     - 68.0 / 68.3
-     - 72.1 / 72.5
-     - 65.9 / 66.2
-     - 68.1 / 68.4
-     - 68.1 / 68.4
+     - 68.0 / 67.5
+     - 72.1 / 71.7
+     - 65.9 / 65.4
+     - 68.1 / 67.7
+     - 68.1 / 67.6
    * - Supply current, model / transistors (nA)
      - 113.9 / 113.8
      - 85.6 / 85.6
@@ -440,8 +445,10 @@ The sequencer is synthesised from ``rtl/wake_seq.sv`` and taken through the kit'
 32.768 kHz clock as its constraint. Its self-checking testbench ``tb/wake_seq_tb.sv`` runs in Icarus around a
 reference model of the sequence. It sweeps the request across the clock period, sends pulses shorter than a
 cycle, drops the request in every state, wakes back to back and resets in each state, and it fails on any
-unknown output after reset. Both are benches of the sign-off, and the table below gives their figures from
-the sign-off run of commit 8f75390.
+unknown output after reset. With ``eeg_req`` it changes the setting at every half cycle of a wake-up in both
+directions, from a cycle before ``en_req`` to three cycles after ``ready``, and after ``ready``, back to back,
+while ``en`` is low and at 800 seeded random times. Both are benches of the sign-off, and the table below
+gives their figures from the CI run of commit d11aee0.
 
 .. list-table::
    :header-rows: 1
@@ -450,26 +457,26 @@ the sign-off run of commit 8f75390.
    * - Figure
      - Value
      - Bench
-   * - Testbench checks, N_INIT 4 and N_SETTLE 5 with N_INIT 2 and N_SETTLE 3
-     - 13704
+   * - Testbench checks over three sets of N_INIT, N_SETTLE, N_MODE and N_EEG (4 5 70 70, 2 3 6 4, 3 2 4 7)
+     - 386141
      - ``seq``
    * - Testbench failures
      - 0
      - ``seq``
    * - Setup slack, slow / fast corner
-     - 30514.8 / 30515.3 ns
+     - 30514.7 / 30515.2 ns
      - ``flow``
    * - Hold slack, slow / fast corner
-     - 0.197 / 0.125 ns
+     - 0.194 / 0.118 ns
      - ``flow``
    * - Violations left by the detailed router
      - 0
      - ``flow``
 
-The flow's report in the same run gives 40 standard cells (637 um2, 7 of them flip-flops) on a die of 96.5 um
-by 96.5 um, placed at 15 % so that the stock power grid fits. The flow writes one extraction, and both corners
-are timed with it. The flow's own ``make lvs`` fails as installed, so the sequencer has no LVS. The routed
-block is shown below.
+The flow's report (``make flow-png`` on commit d11aee0) gives 110 standard cells (1687 um2, 16 of them
+flip-flops, 12 timing-repair and 5 clock buffers) on a die of 136.6 um by 136.6 um, placed at 15 % so that the
+stock power grid fits. The flow writes one extraction, and both corners are timed with it. The flow's own
+``make lvs`` fails as installed, so the sequencer has no LVS. The routed block is shown below.
 
 .. image:: plots/wake_seq_routed.png
 
@@ -481,7 +488,7 @@ one table that the script checks against the schematic, and with no general rout
 configuration of kind analog in ``signoff/`` that runs the kit's DRC deck, LVS, the extraction (capacitance
 only) and one row on the block alone at the five corners, from a bench that loads the block with its next
 stage. The table below gives each block's size and row, from ``signoff run`` on its configuration at commit
-8f75390. ``level_down`` is one cell that the macro uses twice.
+d11aee0 (its CI run). ``level_down`` is one cell that the macro uses twice.
 
 .. list-table::
    :header-rows: 1
@@ -550,9 +557,10 @@ of about 0.13 uA. The macro is 250.48 x 253.425 um (63478 um2). Its pins are in 
 
 ``layout/write_lef.py`` writes the abstract ``build/lef/buffer_core.lef`` from the GDS: the size, each pin with
 its layer and shape from the pin shapes and labels, and on each metal from Metal1 to TopMetal1 an
-obstruction of the whole box but the pins. ``signoff run signoff/macro.toml`` at commit 8f75390 passes DRC
+obstruction of the whole box but the pins. ``signoff run signoff/macro.toml`` in the CI run of commit d11aee0 passes DRC
 and LVS of the whole macro (every device of the five cells against ``spice/buffer_core.spice``), the extraction
-and the check of the LEF, and the rows below, each on the whole extracted macro at the five corners.
+and the check of the LEF, and the rows below, each on the whole extracted macro at the five corners, with the gain network beside
+it as its schematic in the unity setting.
 
 .. list-table::
    :header-rows: 1
@@ -564,36 +572,36 @@ and the check of the LEF, and the rows below, each on the whole extracted macro 
      - Greatest
    * - DC open-loop gain (dB)
      - at least 50
-     - 73.2 (ff_hot)
+     - 73.1 (ff_hot)
      - 87.3 (ss_cold)
    * - Unity-gain frequency (kHz)
      - at least 4
-     - 7.14 (ss_cold)
-     - 9.42 (ff_hot)
+     - 7.02 (ss_cold)
+     - 9.26 (ff_hot)
    * - Phase margin (deg)
      - at least 55
-     - 66.2 (ff_hot)
-     - 72.5 (ss_cold)
+     - 65.4 (ff_hot)
+     - 71.7 (ss_cold)
    * - Output within 1 % after the rise of ``en`` (us)
      - at most 400
-     - 278.1 (ff_hot)
-     - 297.6 (ss_cold)
+     - 291.9 (tt)
+     - 306.1 (ss_cold)
    * - ``ready`` after the rise of ``en`` (us)
      - at most 400
-     - 365.75 (ff_hot)
-     - 365.80 (fs)
+     - 365.78 (ff_hot)
+     - 365.82 (ss_cold)
    * - ``ready`` after the output settled (us)
      - at least 0
-     - 68.1 (ss_cold)
-     - 87.6 (ff_hot)
+     - 59.7 (ss_cold)
+     - 73.9 (tt)
    * - An edge of ``init``: left on ``x``, ``gp``, ``inp`` after its spike (mV)
      - at most 2
-     - 1.05, 0.77, 0.009 (ss_cold)
-     - 1.59, 1.44, 0.013 (ff_hot)
+     - 1.04, 0.81, 0.007 (ss_cold)
+     - 1.59, 1.50, 0.013 (ff_hot)
    * - An edge of ``en``: left on ``x``, ``gp``, ``inp`` after its spike (mV)
      - at most 2
-     - 0.66, 0.54, 0.012 (ss_cold)
-     - 1.17, 0.74, 0.016 (ff_hot)
+     - 0.65, 0.56, 0.011 (ss_cold)
+     - 1.19, 0.77, 0.015 (ff_hot)
 
 The ``coupling`` bench steps ``en`` or ``init`` by 10 mV in 5 ns at the operating point and scales the
 response to the full 1.2 V edge. Within the first microsecond the spike on ``x`` and ``gp`` reaches 38 mV for

@@ -410,7 +410,7 @@ and from ``signoff run`` on each block's configuration at the same commit, unles
 The plan of the gain setting was reviewed before it was built, and the findings R29 to R33 below came from
 that review. The buffer is now the drawn amplifier ``buffer_core`` with the schematic gain network
 ``gain_net``, and every bench of ``signoff/buffer.toml`` drives ``vcm`` from 0.3 V through 10 kOhm. Results
-are from the CI run of commit e6dd459 (``signoff run signoff/buffer.toml``, amplifier extracted, network as
+are from the CI run of commit d11aee0 (``signoff run signoff/buffer.toml``, amplifier extracted, network as
 its schematic) and from ``make blocks`` at every corner and crossing for ``gain_net`` alone, unless another
 run is named.
 
@@ -458,4 +458,5 @@ run is named.
      - S_unity of a 12 um sg13_hv NMOS and a 4 um sg13_lv PMOS, at most 0.138 MOhm at every level and
        corner (``benches/blocks/gain_net.sp``).
      - ``ac``: phase margin with S_unity in the loop 65.4 to 71.7 deg over the corners, 66.5 deg at worst
-       over 30 samples at tt. ``eeg_loop``: 85.2 to 86.4 deg.
+       over 30 samples at tt, 64.9 deg at ff, 0 C, 0.55 V (``make crossings``). ``eeg_loop``: 85.2 to
+       86.4 deg.

@@ -587,3 +587,21 @@ Each note gives what was seen, its cause and the fix. The runs named are the blo
    With out at vcm + 0.2 V at ff_hot the network draws its current from MNO's share, because MPO is held
    at DC, and x falls 26 to 30 mV below its window, which it already misses by 13 mV in the unity
    setting. out then stands 14.7 mV short of its level. The row stands in ``signoff/pending``.
+
+8.6 A floating network in power-down
+   With the gain network on out, the ``track`` bench stopped at sf in the CI run of commit e6dd459: the
+   first operating point, in power-down, found no solution by gmin stepping, with the network's rhigh nodes
+   and fb floating on the high-impedance out, and the transient that followed stopped at 20 ns. Taking
+   eeg_b from eeg and driving unknown bridge outputs to their power-down levels did not help. A first guess
+   of 0.12 V on out and fb, the level that power-down leaves, lets the operating point converge, and the
+   bench passes at every corner. In the CI run of commit d11aee0 the same failure left the ``noise`` bench
+   without a figure at sf and the ``cmr`` bench at ff_hot, where the transient stopped at the rise of en;
+   both take the same first guess now and give 2.72 uV/rtHz and 44.5 dB there. The other benches start
+   from the same state and converged without it.
+
+8.7 Time before ready at the slow, hot crossings
+   With the gain network's S_unity and its capacitance in the follower's loop, the output settles 8 to 15 us
+   later at slow process and 70 C, and the time from the settled output to ``ready`` fell from 46.1 to
+   33.6 us at 0.65 V and from 47.6 to 36.8 us at 0.55 V, below the project's 40 us (``make crossings`` on
+   commit e6dd459). ``ready`` still rises after the output settles, and every corner keeps 59.7 us or more.
+   The item stands in ``signoff/pending``.

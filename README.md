@@ -1,17 +1,19 @@
 # Bulk-driven rail-to-rail buffer on IHP SG13G2
 
-A hard-macro unity-gain buffer for the ECG path of a wearable chip, for a 0.55 to 0.65 V analog rail. At 0.6 V
-and 27 C it draws 68.5 nW and wakes from power-down with its output settled within 286 us and ready at 366 us,
-under a small sequencer in the 1.2 V domain, so that the front end can be duty-cycled between heartbeats
-(figures of the sign-off run of commit 8f75390, transistors of the whole macro extracted from its layout). Its
+A hard-macro unity-gain buffer for the ECG path of a wearable chip, for a 0.55 to 0.65 V analog rail, with a
+second setting of gain 10 about the chip's reference `vcm` for EEG levels. At 0.6 V and 27 C it draws 68.5 nW
+and wakes from power-down with its output settled within 292 us and ready at 366 us, under a small sequencer in
+the 1.2 V domain, so that the front end can be duty-cycled between heartbeats (figures of the CI run of commit
+d11aee0, transistors of the amplifier extracted from its layout). Its
 input stage drives sg13_lv PMOS pairs at their n-wells, split 1:2:2, and recycles their scaled currents through
 cross-connected NMOS mirrors into a folded cascode, which raises the weak bulk transconductance without added
 current. A class-AB output with a quasi-floating PMOS gate drives 5 pF, compensated by a Miller capacitor with
 a nulling resistor. Every block is a hand-written SPICE subcircuit on the kit's devices, drawn from the kit's
 PCells and signed off on its own. The macro is drawn: `layout/buffer_core.py` places the five cells, joins them on
 planned tracks inside a supply ring and puts its eight pins on the edge, 250.5 x 253.4 um, and `layout/write_lef.py`
-writes its abstract. The macro passes DRC and LVS as a whole, and every figure below comes from its whole
-extraction, with the wires between the cells extracted.
+writes its abstract. The macro is the amplifier `buffer_core`; it passes DRC and LVS as a whole, and every
+figure below comes from its whole extraction, with the wires between the cells extracted. The gain network is
+not drawn yet and enters as its schematic with estimated wires.
 
 ## 1 Block diagram
 
@@ -38,7 +40,7 @@ schematic cell, not drawn yet, and its wires to the amplifier are estimated load
 The first stage has Gm = (3K + 2) gmb1, with gmb1 the bulk transconductance of the unit input device at 2.4 nA
 and K the gain of each recycling mirror (derived in `spice/bd_input.spice`). The `model` bench takes it three
 ways at each corner, from the expression with the simulated gmb1 and K, from `.ac` and from `.noise`, and they
-agree within 0.6 % at tt (136.3, 135.6 and 135.6 nS, whole macro extracted, sign-off run of commit 8f75390). Planting a
+agree within 0.6 % at tt (136.3, 135.6 and 135.6 nS, amplifier extracted, CI run of commit d11aee0). Planting a
 swap of the two injection wells turns the expression into (3K - 2) gmb1, and the planted fault
 `swapped_injection_wells` then takes the loop's GBW to 4.21 kHz at ss_cold, below the 5 kHz on which the
 settling before `ready` is budgeted (row `gbw_settling_khz`, its fault run in the same sign-off run).
@@ -55,25 +57,53 @@ capacitor on `en_a` or `en_ab` and then trimmed by its replica.
 The datasheet, `doc/datasheet.rst`, gives every row of the specification with its least, typical and greatest
 figure over the corners, the wake-up timing, the model's agreement with the transistors and the sequencer's
 figures, each from a named run. Its table and plots are written by `make datasheet` from the folder of a
-`signoff run`. All figures there come from the sign-off runs of commit 8f75390, with the whole macro
-extracted from its layout (capacitance only). `signoff/macro.toml` signs off the macro as one: DRC and LVS of
-the whole, the extraction, the LEF, the loop's gain, GBW and phase margin, the wake-up's three times, and what
-an edge of `en` or `init` leaves on `x`, `gp` and the input wells (at most 1.59 mV, against the 2 mV of the
-reset errors' budget, at ff_hot).
+`signoff run`. All figures there come from the CI run of commit d11aee0, with the amplifier `buffer_core`
+extracted from its layout (capacitance only) and the gain network as its schematic. `signoff/macro.toml` signs
+off the drawn amplifier as one: DRC and LVS of the whole, the extraction, the LEF, the loop's gain, GBW and
+phase margin, the wake-up's three times, and what an edge of `en` or `init` leaves on `x`, `gp` and the input
+wells (at most 1.59 mV, against the 2 mV of the reset errors' budget, at ff_hot).
 
-Every row of the specification is met at each of the five corners on the whole extracted macro. The open
-items are listed in `signoff/pending`. Three rows of the project's own miss at ff_hot and are out of reach
-after their recorded attempts: the start-up row of the buffer and the start-up row of the drawn
-`bias_mirror`, because `vqn` sits 1.6 % above its settled level through `init`, and the output resistance of the drawn `fc_load`, because `x`
-sits 13 mV below its window. Raising `x` met that row but cost the input range 9 dB at the same corner
-(`signoff/attempts/fc_load_rout_gohm_3.txt`). Both stretch rows are met at every corner, with 2.94 uV/rtHz of
-noise and 44.5 dB of least gain over the input range at ff_hot. The phase margin is 66.2 deg or more at every
-corner and in every one of 30 mismatch samples, the power is 72.9 nW or less in every one of the 30 samples
-at tt, and the output settles at least 68 us before `ready` at every
-corner. Rows of the project's own hold the two at 60 deg and 40 us. Every planted fault is caught:
-`swapped_injection_wells` and `inverted_recycling_ratio` in the circuit's transistor rows,
+Every row of the specification is met at each of the five corners, with S_unity of the gain network in the
+loop. The open items are listed in `signoff/pending`. Three rows of the project's own miss at ff_hot and are
+out of reach after their recorded attempts: the start-up row of the buffer and the start-up row of the drawn
+`bias_mirror`, because `vqn` sits 1.6 % above its settled level through `init`, and the output resistance of
+the drawn `fc_load`, because `x` sits 13 mV below its window. Raising `x` met that row but cost the input range
+9 dB at the same corner (`signoff/attempts/fc_load_rout_gohm_3.txt`). Both stretch rows are met at every
+corner, with 2.94 uV/rtHz of noise and 44.5 dB of least gain over the input range at ff_hot. The phase
+margin is 65.4 deg or more at every corner and 66.5 deg or more in every one of 30 mismatch samples, the power
+is 73.3 nW or less in every one of the 30 samples at tt, and the output settles at least 59.7 us before
+`ready` at every corner. Rows of the project's own hold the two at 60 deg and 40 us. Every planted fault is
+caught: `swapped_injection_wells` and `inverted_recycling_ratio` in the circuit's transistor rows,
 `miller_cap_long_side` (the Miller capacitor drawn ten times too long) in the model's GBW,
-`swapped_injection_taps` in the layout's LVS and `ready_early` in the sequencer's testbench.
+`swapped_injection_taps` in the layout's LVS, `ready_early` in the sequencer's testbench and
+`gain_tap_one_unit_off` (the network's tap one unit too high) in the gain of the setting.
+
+The rows of the gain setting, from the same run, are below. Each is a row of the project's own in
+`signoff/buffer.toml`, at every corner unless the table names one.
+
+| Row | Limit | Least | Greatest |
+|---|---|---|---|
+| `eeg_gain_db`, closed-loop gain at 10 Hz | 19.9 to 20.1 dB | 19.913 dB (ff_hot) | 19.972 dB (ss_cold) |
+| `eeg_gain_mismatch_db`, the same over 30 samples at tt | 19.9 to 20.1 dB | 19.903 dB | 20.009 dB |
+| `eeg_band_hz`, -3 dB frequency | at least 400 Hz | 851 Hz (ss_cold) | 1138 Hz (ff_hot) |
+| `eeg_pm_deg`, loop broken between `fb` and `inn` | at least 55 deg | 85.2 deg (tt) | 86.4 deg (ff_hot) |
+| `eeg_x_margin_mv`, window of `x` at the edges of the range | at least 0 mV | -30.4 mV (ff_hot, missed) | 66.8 mV (sf) |
+| `eeg_power_nw`, at tt with `inp` at `vcm` | at most 75 nW | 68.4 nW | |
+| `eeg_switch_us`, change of setting settled | at most 2500 us | 833.5 us (tt) | 1323.0 us (ff_hot) |
+| `eeg_switch_margin_us`, `ready` after the settled output | at least 0 us | 84.5 us (fs) | 95.7 us (ss_cold) |
+| `eeg_wake_us`, wake-up in the setting settled | at most 2500 us | 971.7 us (fs) | 1586.3 us (ff_hot) |
+| `eeg_wake_ready_us`, `ready` after `en` | at most 2500 us | 2258.3 us | 2258.3 us |
+| `eeg_wake_margin_us`, `ready` after the settled output | at least 0 us | 672.0 us (ff_hot) | 1286.6 us (fs) |
+| `eeg_offset_mv`, input-referred, sigma of 30 samples at tt | at most 10 mV | 3.32 mV | |
+
+In the CI run of commit d11aee0 the two stretch rows gave no figure at one corner each (noise at sf, the gain
+over the input range at ff_hot), because their first operating point in power-down did not converge with the
+gain network floating on `out`. With a first guess on `out` and `fb` (`doc/failures.rst`, 8.6) they give
+2.72 uV/rtHz at sf and 44.5 dB at ff_hot (`signoff sim signoff/buffer.toml noise --corner sf` and `cmr
+--corner ff_hot`); the other corners are from the CI run.
+
+The window of `x` misses at ff_hot, where `x` already sits 13 mV below it in the follower and the network's
+current comes out of MNO's share; it stands in `signoff/pending` (`doc/failures.rst`, 8.5).
 
 The loop benches (`ac`, `noise`, `cmr`) wake the buffer from power-down first, and search their operating point
 from the state that the wake-up reaches, because a search from the simulator's default start settled on
@@ -167,14 +197,14 @@ The project's own margins, 60 deg of phase margin and 40 us from the settled out
 
 | Path | Contents |
 |---|---|
-| `spice/` | the five blocks and the wrapper `buffer` |
+| `spice/` | the five blocks, the drawn amplifier `buffer_core`, the gain network `gain_net` and the buffer `buffer` |
 | `layout/` | one KLayout script a drawn block, their shared helpers, the macro's assembly (`buffer.py`), its LEF writer (`write_lef.py`) and the plot script |
 | `rtl/` | the sequencer and its d_cosim wrapper |
 | `tb/` | the sequencer's self-checking testbench and the script of the `seq` bench |
 | `flow/` | the sequencer through the kit's stock OpenROAD flow, the script of the `flow` bench |
 | `model/` | the Verilog-A model of the buffer |
-| `benches/` | one ngspice deck a bench, the shared surroundings in `benches/include/`, block benches in `benches/blocks/`, the model bench's decks in `benches/model/` |
-| `scripts/` | the wake measurement, the noise shares, the coupling table of the extracted macro, the kit rule script (LU.b and the wide-line spacing), the block benches' corners, the model's fit, bench and records, the datasheet's table and plots |
+| `benches/` | one ngspice deck a bench (the gain setting's in `eeg_*.sp`), the shared surroundings and the default load in `benches/include/`, block benches in `benches/blocks/`, the model bench's decks in `benches/model/` |
+| `scripts/` | the wake and mode-change measurements, the noise shares, the coupling table of the extracted macro, the kit rule script (LU.b and the wide-line spacing), the block benches' corners, the model's fit, bench and records, the datasheet's table and plots |
 | `signoff/` | the buffer's configuration, the macro's configuration (`macro.toml`: DRC, LVS, LEF, loop, wake-up and coupling of the whole), one configuration a drawn block, the locked limits, the records of the out-of-reach rows and the pending list |
 | `tests/` | tests of the measurement, rule, fit and testbench scripts, planted faults in `tests/faults/`, the ECG-like record input in `tests/cases/` |
 | `doc/` | the datasheet and its plots, the design review's table, the design failures met on the way, the crossings, the model's records |
