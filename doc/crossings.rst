@@ -171,8 +171,9 @@ above vssa and below vdda.
      - -0.004 us (missed)
      - -13/190 mV
 
-Every row of the specification holds at these crossings, and so do the project's rows on the phase margin
-(60 deg) and the GBW of the settling budget (5 kHz). The least phase margin is 64.9 deg at fast process, 0 C
+Every row of the specification but the input-noise stretch row holds at these crossings, and so do the
+project's rows on the phase margin (60 deg) and the GBW of the settling budget (5 kHz). The input-noise stretch
+row fails at slow process and 70 C at both supplies. The least phase margin is 64.9 deg at fast process, 0 C
 and 0.55 V, and the least GBW 5.85 kHz at slow process, 70 C and 0.65 V. With the gain network's S_unity and
 capacitance in the loop the output settles later at slow process and 70 C, and the time from the settled
 output to ``ready`` falls to 33.6 us at 0.65 V and 36.8 us at 0.55 V, below the 40 us of the project's row

@@ -234,12 +234,14 @@ layout of the stock flow. Rows marked stretch gate nothing, and a row marked mis
 and the gain over the input range at ff_hot found no first operating point with the gain network floating
 on ``out`` in power-down. With a first guess on ``out`` and ``fb`` (``doc/failures.rst``, 8.6) they give
 2.72 uV/rtHz at sf and 44.5 dB at ff_hot (``signoff sim`` of each bench at that corner), and at the other
-corners of the run 2.68 to 2.94 uV/rtHz and 58.7 to 68.7 dB.
+corners of the run 2.68 to 2.94 uV/rtHz and 58.7 to 68.7 dB. The noise density is given with the input at
+mid-rail.
 
 .. include:: datasheet_table.rst
 
-The input noise at 100 Hz is set by the first stage. The ``noise`` bench prints each block's share, and at
-ff_hot, the noisiest corner, the input stage carries 75.5 % of the noise power, the summing load 24.2 %, the
+The input noise at 100 Hz is set by the first stage. The density rises toward the upper end of the input
+range, because the bulk transconductance falls as the reverse bias of the input wells grows. The ``noise``
+bench prints each block's share with the input at mid-rail, and at ff_hot, the noisiest corner, the input stage carries 75.5 % of the noise power, the summing load 24.2 %, the
 output stage 0.2 %, the bias 0.1 % and the gain network less than 0.01 % (``noise`` bench of the same run). Each device of
 the flat extraction is booked to its block by matching it to a device of the schematic.
 
@@ -344,9 +346,10 @@ rhigh units simulated alone at the corner. The ``model`` bench runs the blocks, 
 model and writes the card ``buffer_model.spice`` into its run folder. A top-level deck loads the model with
 ``pre_osdi buffer.osdi`` and includes that card, which defines ``buffer`` on the model.
 
-The table below compares the model with the transistors in the loop of the ``ac`` bench, from the ``model``
-bench of the CI run of commit d11aee0. The transistor figures are those of the amplifier extracted, in the loop
-of the ``ac`` bench with the gain network's S_unity.
+The table below compares the model, with the card that the ``model`` bench fits at the corner, with the
+transistors in the loop of the ``ac`` bench, from the ``model`` bench of the CI run of commit d11aee0. The
+transistor figures are those of the amplifier extracted, in the loop of the ``ac`` bench with the gain
+network's S_unity.
 
 .. list-table::
    :header-rows: 1

@@ -14,6 +14,8 @@ electrical vd, x, zc, gq;
 //------------------------------------------------------------------------------
 // Parameters
 //------------------------------------------------------------------------------
+// The defaults are not the fit of any corner. A deck includes the card that the
+// model bench fits at its corner, which sets every parameter below.
 //             name          default     range           unit  meaning
 parameter real gm1         = 1.17e-7   from (0:inf);  // S    first-stage transconductance
 parameter real r1          = 2.88e9    from (0:inf);  // Ohm  first-stage output resistance at x

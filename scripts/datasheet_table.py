@@ -39,7 +39,7 @@ ROWS = {
     "track_err_mv":             ("Tracking error, 100 Hz, 50 mV", TRANSISTORS),
     "follow_err_mv":            ("Following error, 10 Hz, rail to rail", TRANSISTORS),
     "gain_cm_min_db":           ("Least gain over the input range", TRANSISTORS),
-    "noise_100hz_uv":           ("Input noise density at 100 Hz", TRANSISTORS),
+    "noise_100hz_uv":           ("Input noise density at 100 Hz, input at mid-rail", TRANSISTORS),
     "model_gbw_err_pct":        ("Model GBW against the transistors", "model and transistors"),
     "model_gbw_khz":            ("Model unity-gain frequency", "model"),
     "seq_failures":             ("Sequencer bench failures", "logic (Icarus)"),

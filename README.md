@@ -69,7 +69,8 @@ out of reach after their recorded attempts: the start-up row of the buffer and t
 `bias_mirror`, because `vqn` sits 1.6 % above its settled level through `init`, and the output resistance of
 the drawn `fc_load`, because `x` sits 13 mV below its window. Raising `x` met that row but cost the input range
 9 dB at the same corner (`signoff/attempts/fc_load_rout_gohm_3.txt`). Both stretch rows are met at every
-corner, with 2.94 uV/rtHz of noise and 44.5 dB of least gain over the input range at ff_hot. The phase
+corner, with 2.94 uV/rtHz of noise (input at mid-rail) and 44.5 dB of least gain over the input range at
+ff_hot. The noise density rises toward the upper end of the input range. The phase
 margin is 65.4 deg or more at every corner and 66.5 deg or more in every one of 30 mismatch samples, the power
 is 73.3 nW or less in every one of the 30 samples at tt, and the output settles at least 59.7 us before
 `ready` at every corner. Rows of the project's own hold the two at 60 deg and 40 us. Every planted fault is
@@ -99,8 +100,8 @@ The rows of the gain setting, from the same run, are below. Each is a row of the
 In the CI run of commit d11aee0 the two stretch rows gave no figure at one corner each (noise at sf, the gain
 over the input range at ff_hot), because their first operating point in power-down did not converge with the
 gain network floating on `out`. With a first guess on `out` and `fb` (`doc/failures.rst`, 8.6) they give
-2.72 uV/rtHz at sf and 44.5 dB at ff_hot (`signoff sim signoff/buffer.toml noise --corner sf` and `cmr
---corner ff_hot`); the other corners are from the CI run.
+2.72 uV/rtHz at sf (input at mid-rail) and 44.5 dB at ff_hot (`signoff sim signoff/buffer.toml noise
+--corner sf` and `cmr --corner ff_hot`); the other corners are from the CI run.
 
 The window of `x` misses at ff_hot, where `x` already sits 13 mV below it in the follower and the network's
 current comes out of MNO's share; it stands in `signoff/pending` (`doc/failures.rst`, 8.5).
