@@ -31,23 +31,43 @@ set well_buffers = ( xdut )
 .endc
 .include $ROOT/benches/include/well_start.ctl
 
-* The operating point is searched from the state that a wake-up reaches, as in the ac
-* bench, and noise_point.ctl measures the copy.
+* Each level's operating point is searched from the state that a wake-up at that level
+* reaches, as in the ac bench, and noise_point.ctl measures the copy. The row reads the
+* input at mid-rail; the density with the input at vdd - 0.1 V is printed beside it.
 .control
 set num_threads=1
-tran 1u 1m
-let last = length(time) - 1
-let wake_error_mv = 1e3 * (v(out)[last] - v(inp)[last])
-set wake_error = "$&wake_error_mv"
-let loop_temp_c = v(temp_c)[last]
-set loop_temp = "$&loop_temp_c"
-wrnodev wake_state.ic
-listing r > loop.cir
-set point_tag = ""
-shell sh $ROOT/benches/include/loop_point.sh $ROOT/benches/include/loop_check.ctl $ROOT/benches/include/noise_point.ctl
-source loop_point.cir
-remcirc
-shell rm -f loop.cir loop_point.cir
+let supply = @vdda[dc]
+set supply = "$&supply"
+foreach level mid high
+  strcmp untagged "$level" "mid"
+  if $untagged = 0
+    let input = $supply / 2
+    set point_tag = ""
+  else
+    let input = $supply - 0.1
+    set point_tag = "_high"
+  end
+  alter vin dc = $&input
+  set loop_input = "$&input"
+  set plot_before = "$curplot"
+  tran 1u 1m
+  strcmp same_plot "$curplot" "$plot_before"
+  if $same_plot = 0
+    echo "input $level: the wake-up made no plot"
+    quit 1
+  end
+  let last = length(time) - 1
+  let wake_error_mv = 1e3 * (v(out)[last] - v(inp)[last])
+  set wake_error = "$&wake_error_mv"
+  let loop_temp_c = v(temp_c)[last]
+  set loop_temp = "$&loop_temp_c"
+  wrnodev wake_state.ic
+  listing r > loop.cir
+  shell sh $ROOT/benches/include/loop_point.sh $ROOT/benches/include/loop_check.ctl $ROOT/benches/include/noise_point.ctl
+  source loop_point.cir
+  remcirc
+  shell rm -f loop.cir loop_point.cir
+end
 .endc
 
 .end

@@ -32,6 +32,9 @@ vin_high in_high_src 0 {vdd - 0.1}
 rin_high in_high_src in_high 100k
 xhigh vdda 0 in_high out_high en init eeg eeg_b vddd buffer_loaded
 
+* the corner's iref in nA, against which the sink of the mid-rail buffer is read
+biref_set iref_set 0 v = {iref*1e9}
+
 
 .control
 set well_buffers = ( xlow xmid xhigh )
@@ -47,7 +50,14 @@ save en_req en init ready out_low out_mid out_high
 save xlow.xbuffer.xcore.vbp xlow.xbuffer.xcore.vbg xlow.xbuffer.xcore.vbnc xlow.xbuffer.xcore.vbpc xlow.xbuffer.xcore.vqp xlow.xbuffer.xcore.vqn xlow.xbuffer.xcore.vqr xlow.xbuffer.xcore.x xlow.xbuffer.xcore.xoutput_gp
 save xmid.xbuffer.xcore.vbp xmid.xbuffer.xcore.vbg xmid.xbuffer.xcore.vbnc xmid.xbuffer.xcore.vbpc xmid.xbuffer.xcore.vqp xmid.xbuffer.xcore.vqn xmid.xbuffer.xcore.vqr xmid.xbuffer.xcore.x xmid.xbuffer.xcore.xoutput_gp
 save xhigh.xbuffer.xcore.vbp xhigh.xbuffer.xcore.vbg xhigh.xbuffer.xcore.vbnc xhigh.xbuffer.xcore.vbpc xhigh.xbuffer.xcore.vqp xhigh.xbuffer.xcore.vqn xhigh.xbuffer.xcore.vqr xhigh.xbuffer.xcore.x xhigh.xbuffer.xcore.xoutput_gp
+save iref_set v.xmid.xref.vmeter#branch
 tran 0.5u 1.66m 0 2u
+
+* current of the reference sink, settled after the first ready and before en falls
+let iref_pin_avg = 0
+meas tran iref_pin_avg avg i(v.xmid.xref.vmeter) from=480u to=580u
+let iref_err_pct = 100 * (1e9 * iref_pin_avg / v(iref_set)[0] - 1)
+echo "iref_err_pct = $&iref_err_pct"
 
 let vbp_low = v(xlow.xbuffer.xcore.vbp)
 let vbg_low = v(xlow.xbuffer.xcore.vbg)
