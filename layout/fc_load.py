@@ -18,8 +18,8 @@ SIZES = {
     "xmnc2": ("sg13_lv_nmos", "20u",  "4u",   2),
     "xmpc1": ("sg13_lv_pmos", "20u",  "1.5u", 4),
     "xmpc2": ("sg13_lv_pmos", "20u",  "1.5u", 4),
-    "xmpm1": ("sg13_lv_pmos", "10u",  "10u",  1),
-    "xmpm2": ("sg13_lv_pmos", "10u",  "10u",  1),
+    "xmpm1": ("sg13_lv_pmos", "20u",  "10u",  1),
+    "xmpm2": ("sg13_lv_pmos", "20u",  "10u",  1),
     "xmtie": ("sg13_hv_nmos", "0.3u", "0.5u", 1),
     "xmpd":  ("sg13_lv_pmos", "0.3u", "1u",   1),
 }
@@ -28,7 +28,8 @@ PCELL = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "sg13_hv_nmos": "nmosHV
 # mirror devices split into half units, common centroid between dummies
 MIRROR_ROW = ["dummy", "xmpm1", "xmpm2", "xmpm2", "xmpm1", "dummy"]
 MIRROR_DRAIN = {"xmpm1": "xm", "xmpm2": "ym", "dummy": "vdda"}
-HALF_UNIT = {"w": "5u", "l": "10u", "ng": "1"}
+HALF_UNIT = {"w": "10u", "l": "10u", "ng": "1"}
+HALF_WIDTH = float(HALF_UNIT["w"][:-1])
 
 #------------------------------------------------------------------------------
 # Placement, um
@@ -124,20 +125,20 @@ def device(name):
 for i, name in enumerate(MIRROR_ROW):
     x = UNIT_PITCH * i
     place("pmos", HALF_UNIT, x, 0)
-    gate_tabs(x, 5.0, 10.0, FINGER_LONG, 1, True)
+    gate_tabs(x, HALF_WIDTH, 10.0, FINGER_LONG, 1, True)
     tap(x + 4.84, -2.0, False)
     drop(x + 5.34, -1.5, "vdda")
     drop(x + 0.15, 0.3, "vdda")
     drop(x + 10.53, 0.3, MIRROR_DRAIN[name])
     if name == "dummy":
         # gate, source, drain and well all on vdda
-        rect("Metal1", x + 4.5, 5.27, x + 10.68, 5.53)
-        rect("Metal1", x + 10.38, 0, x + 10.68, 5.53)
+        rect("Metal1", x + 4.5, HALF_WIDTH + 0.27, x + 10.68, HALF_WIDTH + 0.53)
+        rect("Metal1", x + 10.38, 0, x + 10.68, HALF_WIDTH + 0.53)
 first, last = UNIT_PITCH, UNIT_PITCH * (len(MIRROR_ROW) - 2)
-rect("Metal1", first + 4.5, 5.27, last + 6.18, 5.53)
+rect("Metal1", first + 4.5, HALF_WIDTH + 0.27, last + 6.18, HALF_WIDTH + 0.53)
 
 # mirror gate bus down the centre to the y track
-wire(CENTRE, TRACKS["y"], 5.53)
+wire(CENTRE, TRACKS["y"], HALF_WIDTH + 0.53)
 via(CENTRE, TRACKS["y"], "y")
 
 #------------------------------------------------------------------------------
@@ -170,7 +171,7 @@ wire(x_pd + 0.15, y_pd, TRACKS["vdda"])
 via(x_pd + 0.15, TRACKS["vdda"], "vdda")
 drop(x_pd + pitch + 0.15, y_pd + 0.3, "y")
 
-rect("NWell", -1.0, ROW_B - 0.5, UNIT_PITCH * (len(MIRROR_ROW) - 1) + 11.68, 6.0)
+rect("NWell", -1.0, ROW_B - 0.5, UNIT_PITCH * (len(MIRROR_ROW) - 1) + 11.68, HALF_WIDTH + 0.8)
 
 #------------------------------------------------------------------------------
 # NMOS cascodes

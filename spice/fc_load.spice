@@ -15,8 +15,8 @@ xmpc1 x    vbpc xm   vdda sg13_lv_pmos w=20u l=1.5u ng=4 $ 1/125 of the vbpc rep
 xmpc2 y    vbpc ym   vdda sg13_lv_pmos w=20u l=1.5u ng=4 $ matches the x cascode
 
 * pmos mirror, gates from the cascode drain y
-xmpm1 xm   y    vdda vdda sg13_lv_pmos w=10u l=10u  ng=1 $ 100 um2, its mismatch is compared with Gm
-xmpm2 ym   y    vdda vdda sg13_lv_pmos w=10u l=10u  ng=1 $ matches the output device
+xmpm1 xm   y    vdda vdda sg13_lv_pmos w=20u l=10u  ng=1 $ 200 um2, half the flicker of 100 um2 at the input
+xmpm2 ym   y    vdda vdda sg13_lv_pmos w=20u l=10u  ng=1 $ matches the output device
 
 * summing nodes tied while init is high
 * The tie balances the two cascode branches, so the stage drives no current into the
