@@ -59,6 +59,17 @@ Each note gives what was seen, its cause and the fix. The runs named are the blo
    stage 0.3 % and the bias 0.1 % (``signoff sim signoff/buffer.toml noise --corner ff_hot``, all five blocks
    extracted).
 
+1.7 Input noise at ff_hot with the corner's iref
+   Once the benches' reference sink drew the corner's 6 nA (4.14), the ``noise`` bench gave 3.005 uV/rtHz at
+   100 Hz at ff_hot with the input at mid-rail, and 3.28 with the input at vdda - 0.1 V, where the bulk
+   transconductance is lower. The 2.94 of before had been read at 6.36 nA. The noise plot of that run, read
+   device by device, gave thermal noise 55 %, flicker 30.5 % and gate shot noise 14.5 %, with the PMOS mirror
+   of fc_load at 24 %, half of it flicker. Single changes to copies of the extracted netlist gave 2.962 for a
+   tail of 5.0 vbp units, 2.922 for 5.2 units and 2.921 for a mirror of 20u/10u. The mirror MPM1 and MPM2
+   is now 20u/10u (200 um2), which needs no current and keeps fc_load within the height of its row. The
+   ``noise`` bench gives 2.921 uV/rtHz at ff_hot (``signoff sim`` at commit ce65afd), at a cost of 1.8 deg of
+   phase margin there. At slow process and 70 C the density still exceeds 3 uV/rtHz (``doc/crossings.rst``).
+
 2 Output stage
 --------------
 
@@ -324,6 +335,24 @@ Each note gives what was seen, its cause and the fix. The runs named are the blo
    ``make typical`` stopped on a fresh clone, because its rule built the sequencer but not the layout that
    the configuration names. Every make target now builds what it reads, and ``make typical`` was run on a
    fresh clone.
+
+4.14 The bench reference sink drew too much at ff_hot
+   The plain mirror of 4.1 held its diode stack's drain near 0.12 V at ff_hot while its output stood at
+   the iref pin, 0.44 V, and a DC sweep of the sink alone gave 6.0 % too much current there and 1.7 % at tt.
+   Every ff_hot row had run at 6.36 nA, above the greatest iref of the datasheet. A low-voltage cascode over
+   the same 1u/10u stacks left its input cascode in triode at ff_hot, where the stacks' VGS fell to 0.12 V,
+   and drew 2 to 3.5 % too much. An NMOS follower from vddd on the mirror gate cured that, but its loop
+   rang until 2 pF was put on its input. In the CI run of commit ce65afd the operating point at sf was
+   found only by a transient, which left that 2 pF near 0 V. The sink then drew too little for about
+   300 us, the bias lines of the first wake-up settled after init fell (start-up margin -160.7 us), and
+   the ``model`` bench of the planted fault ``miller_cap_long_side`` found no loop point at sf, so the
+   fault was not caught. The sink now has no loop. Its stacks are eight 0.6u/10u devices, whose VGS keeps
+   the input cascode saturated at ff_hot, its cascodes are 2u/10u and their gate takes four times iref.
+   Stacks of 0.3u devices met the same accuracy, but the ``wake`` bench at sf did not finish within the
+   sign-off's 30 minutes with them, against 2.5 minutes for 300 us with 0.6u. After a transient operating
+   point at sf the mirror gate stands 10 % below its level and settles within 50 us, before the first
+   ``en``. A DC sweep gives the corner's iref within 0.4 % from 0.24 V to 0.64 V at the five corners, and
+   the ``wake`` bench holds the pin current within 1 % (row ``iref_sink_err_pct``).
 
 5 Model and logic
 -----------------

@@ -4,51 +4,50 @@
 
 * Reference current: an NMOS cascode mirror of the bench draws iref out of the pin
 * The pin stands 0.2 V above vssa at ss_cold and 0.44 V at ff_hot. Both mirror
-* devices sit at the same drain level, held by equal cascodes, so the pin draws the
-* corner's iref within 0.3 % over 0.2 V to vdda (a plain mirror of the same stacks drew
-* 6 % too much at ff_hot). The cascode gates take a diode stack of a quarter of
-* their squares, about 0.1 V above their sources. The mirror gate g is driven by the
-* follower xfollow from vddd, so that the input cascode stays saturated where the stacks'
-* VGS falls to 0.12 V at ff_hot, and the gate leakage of the stacks does not come out
-* of iref. cloop on ref keeps that loop from ringing.
+* stacks sit at the same drain level, about 0.1 V, under equal cascodes, so the pin
+* draws the corner's iref within 0.4 % from 0.24 V to 0.64 V at every corner (a
+* plain mirror of 1u/10u stacks drew 6 % too much at ff_hot). The stacks are
+* 0.6u/80u, so that their VGS keeps the input cascode saturated at ff_hot, where a
+* 1u/40u stack sat at 0.12 V. The cascode gate takes four times iref, so that it
+* settles with the mirror gate where an operating point is found by a transient.
 .subckt iref_sink iref vssa vddd
 iref_in   vddd ref  {iref}
-iref_cas  vddd vcas {iref}
-cloop     ref  vssa 2p
+iref_cas  vddd vcas {4*iref}
 
 * input side
-xcas_in1  ref   vcas cin1  vssa sg13_lv_nmos w=8u   l=10u ng=1
-xcas_in2  cin1  vcas cin2  vssa sg13_lv_nmos w=8u   l=10u ng=1
-xcas_in3  cin2  vcas cin3  vssa sg13_lv_nmos w=8u   l=10u ng=1
-xcas_in4  cin3  vcas din   vssa sg13_lv_nmos w=8u   l=10u ng=1
-xdiode1   din   g    ref1  vssa sg13_lv_nmos w=1u   l=10u ng=1
-xdiode2   ref1  g    ref2  vssa sg13_lv_nmos w=1u   l=10u ng=1
-xdiode3   ref2  g    ref3  vssa sg13_lv_nmos w=1u   l=10u ng=1
-xdiode4   ref3  g    vssa  vssa sg13_lv_nmos w=1u   l=10u ng=1
+xcas_in1  ref   vcas cin1  vssa sg13_lv_nmos w=2u   l=10u ng=1
+xcas_in2  cin1  vcas cin2  vssa sg13_lv_nmos w=2u   l=10u ng=1
+xcas_in3  cin2  vcas cin3  vssa sg13_lv_nmos w=2u   l=10u ng=1
+xcas_in4  cin3  vcas din   vssa sg13_lv_nmos w=2u   l=10u ng=1
+xdiode1   din   ref  ref1  vssa sg13_lv_nmos w=0.6u l=10u ng=1
+xdiode2   ref1  ref  ref2  vssa sg13_lv_nmos w=0.6u l=10u ng=1
+xdiode3   ref2  ref  ref3  vssa sg13_lv_nmos w=0.6u l=10u ng=1
+xdiode4   ref3  ref  ref4  vssa sg13_lv_nmos w=0.6u l=10u ng=1
+xdiode5   ref4  ref  ref5  vssa sg13_lv_nmos w=0.6u l=10u ng=1
+xdiode6   ref5  ref  ref6  vssa sg13_lv_nmos w=0.6u l=10u ng=1
+xdiode7   ref6  ref  ref7  vssa sg13_lv_nmos w=0.6u l=10u ng=1
+xdiode8   ref7  ref  vssa  vssa sg13_lv_nmos w=0.6u l=10u ng=1
 
 * output side
 vmeter    iref  pin  0
-xcas_out1 pin   vcas cout1 vssa sg13_lv_nmos w=8u   l=10u ng=1
-xcas_out2 cout1 vcas cout2 vssa sg13_lv_nmos w=8u   l=10u ng=1
-xcas_out3 cout2 vcas cout3 vssa sg13_lv_nmos w=8u   l=10u ng=1
-xcas_out4 cout3 vcas dout  vssa sg13_lv_nmos w=8u   l=10u ng=1
-xsink1    dout  g    sink1 vssa sg13_lv_nmos w=1u   l=10u ng=1
-xsink2    sink1 g    sink2 vssa sg13_lv_nmos w=1u   l=10u ng=1
-xsink3    sink2 g    sink3 vssa sg13_lv_nmos w=1u   l=10u ng=1
-xsink4    sink3 g    vssa  vssa sg13_lv_nmos w=1u   l=10u ng=1
+xcas_out1 pin   vcas cout1 vssa sg13_lv_nmos w=2u   l=10u ng=1
+xcas_out2 cout1 vcas cout2 vssa sg13_lv_nmos w=2u   l=10u ng=1
+xcas_out3 cout2 vcas cout3 vssa sg13_lv_nmos w=2u   l=10u ng=1
+xcas_out4 cout3 vcas dout  vssa sg13_lv_nmos w=2u   l=10u ng=1
+xsink1    dout  ref  sink1 vssa sg13_lv_nmos w=0.6u l=10u ng=1
+xsink2    sink1 ref  sink2 vssa sg13_lv_nmos w=0.6u l=10u ng=1
+xsink3    sink2 ref  sink3 vssa sg13_lv_nmos w=0.6u l=10u ng=1
+xsink4    sink3 ref  sink4 vssa sg13_lv_nmos w=0.6u l=10u ng=1
+xsink5    sink4 ref  sink5 vssa sg13_lv_nmos w=0.6u l=10u ng=1
+xsink6    sink5 ref  sink6 vssa sg13_lv_nmos w=0.6u l=10u ng=1
+xsink7    sink6 ref  sink7 vssa sg13_lv_nmos w=0.6u l=10u ng=1
+xsink8    sink7 ref  vssa  vssa sg13_lv_nmos w=0.6u l=10u ng=1
 
-* cascode gate
-xbias1    vcas  vcas bias1 vssa sg13_lv_nmos w=0.45u l=10u ng=1
-xbias2    bias1 vcas bias2 vssa sg13_lv_nmos w=0.45u l=10u ng=1
-xbias3    bias2 vcas bias3 vssa sg13_lv_nmos w=0.45u l=10u ng=1
-xbias4    bias3 vcas vssa  vssa sg13_lv_nmos w=0.45u l=10u ng=1
-
-* mirror gate follower and its load
-xfollow   vddd  ref  g     vssa sg13_lv_nmos w=0.3u l=10u ng=1
-xload1    g     g    load1 vssa sg13_lv_nmos w=1u   l=10u ng=1
-xload2    load1 g    load2 vssa sg13_lv_nmos w=1u   l=10u ng=1
-xload3    load2 g    load3 vssa sg13_lv_nmos w=1u   l=10u ng=1
-xload4    load3 g    vssa  vssa sg13_lv_nmos w=1u   l=10u ng=1
+* cascode gate, at 13 times the cascodes' current density
+xbias1    vcas  vcas bias1 vssa sg13_lv_nmos w=0.6u l=10u ng=1
+xbias2    bias1 vcas bias2 vssa sg13_lv_nmos w=0.6u l=10u ng=1
+xbias3    bias2 vcas bias3 vssa sg13_lv_nmos w=0.6u l=10u ng=1
+xbias4    bias3 vcas vssa  vssa sg13_lv_nmos w=0.6u l=10u ng=1
 .ends iref_sink
 
 * 1.2 V drive of en and init through kit inverters, for benches without the sequencer
