@@ -21,6 +21,10 @@ rin in_src inp 100k
 xdut vdda 0 inp inn fb out en init eeg eeg_b vddd buffer_opened
 vtest inn fb 0 ac 1
 
+* In power-down out is high-impedance, and the gain network and fb float on it; a first
+* guess near the level that power-down leaves lets the first operating point converge.
+.nodeset v(out)=0.12 v(fb)=0.12 v(inn)=0.12
+
 * unity setting
 xsetting eeg eeg_b vddd 0 unity_setting
 

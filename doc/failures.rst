@@ -625,8 +625,11 @@ Each note gives what was seen, its cause and the fix. The runs named are the blo
    of 0.12 V on out and fb, the level that power-down leaves, lets the operating point converge, and the
    bench passes at every corner. In the CI run of commit d11aee0 the same failure left the ``noise`` bench
    without a figure at sf and the ``cmr`` bench at ff_hot, where the transient stopped at the rise of en;
-   both take the same first guess now and give 2.72 uV/rtHz and 44.5 dB there. The other benches start
-   from the same state and converged without it.
+   both take the same first guess now and give 2.72 uV/rtHz and 44.5 dB there. The ``ac`` bench converged
+   without it until the benches' reference sink changed (4.14). In the CI run of commit 2d2ba4f its first
+   operating point at ff_hot then came from source stepping with the network's nodes near 0.4 V, and its
+   transient stopped at the rise of en, in ``signoff run signoff/macro.toml`` and in a rerun, or ended 78 mV
+   away from the loop's point. It takes the same first guess now.
 
 8.7 Time before ready at the slow, hot crossings
    With the gain network's S_unity and its capacitance in the follower's loop, the output settles 8 to 15 us
