@@ -9,7 +9,7 @@ Bulk-driven rail-to-rail buffer, IHP SG13G2
 -------------
 
 The buffer is a hard-macro unity-gain amplifier for the ECG path of a wearable chip. It runs from a 0.55 to
-0.65 V analog rail, draws 68.5 nW at 0.6 V and 27 C (section 4), drives 5 pF rail to rail, and wakes from
+0.65 V analog rail, draws 67.2 nW at 0.6 V and 27 C (section 4), drives 5 pF rail to rail, and wakes from
 power-down under a small sequencer in the 1.2 V domain, so that the front end can be duty-cycled between
 heartbeats.
 
@@ -224,26 +224,26 @@ are recorded in ``doc/crossings.rst``.
 ----------------------------
 
 The table below gives every row of the specification and the project's own rows with the figures of one
-``signoff run signoff/buffer.toml``, in the CI run of commit d11aee0. Least and greatest are over the five corners, or
-over 30 mismatch samples where the row says so, and the typical figure is the one at tt. The transistor rows
-simulate the drawn amplifier extracted from its layout (capacitance only), with the wires between the blocks
-extracted, and the gain network as its schematic. The well junctions of the inputs and of the pseudo-resistor stand in the benches' surroundings,
-because the extraction carries none. The sequencer's rows come from Icarus and from the routed
-layout of the stock flow. Rows marked stretch gate nothing, and a row marked missed stands in
-``signoff/pending`` with its reason. The two stretch rows read not measured, because in that run noise at sf
-and the gain over the input range at ff_hot found no first operating point with the gain network floating
-on ``out`` in power-down. With a first guess on ``out`` and ``fb`` (``doc/failures.rst``, 8.6) they give
-2.72 uV/rtHz at sf and 44.5 dB at ff_hot (``signoff sim`` of each bench at that corner), and at the other
-corners of the run 2.68 to 2.94 uV/rtHz and 58.7 to 68.7 dB. The noise density is given with the input at
-mid-rail.
+``signoff run signoff/buffer.toml``, in the CI run of commit 862359c. Least and greatest are over the five
+corners, or over 30 mismatch samples where the row says so, and the typical figure is the one at tt. The
+transistor rows simulate the drawn amplifier extracted from its layout (capacitance only), with the wires
+between the blocks extracted, and the gain network as its schematic. The well junctions of the inputs and of
+the pseudo-resistor stand in the benches' surroundings, because the extraction carries none. Every bench
+draws ``iref`` through a cascode NMOS sink, within 0.32 % of the corner's value in that run. The sequencer's
+rows come from Icarus and from the routed layout of the stock flow. Rows marked stretch gate nothing, and a
+row marked missed stands in ``signoff/pending`` with its reason. The noise density is given with the input
+at mid-rail.
 
 .. include:: datasheet_table.rst
 
 The input noise at 100 Hz is set by the first stage. The density rises toward the upper end of the input
-range, because the bulk transconductance falls as the reverse bias of the input wells grows. The ``noise``
-bench prints each block's share with the input at mid-rail, and at ff_hot, the noisiest corner, the input stage carries 75.5 % of the noise power, the summing load 24.2 %, the
-output stage 0.2 %, the bias 0.1 % and the gain network less than 0.01 % (``noise`` bench of the same run). Each device of
-the flat extraction is booked to its block by matching it to a device of the schematic.
+range, because the bulk transconductance falls as the reverse bias of the input wells grows. With the input
+at ``vdda`` - 0.1 V the ``noise`` bench gives 2.90 to 3.19 uV/rtHz over the corners, 3.19 at ff_hot, and at
+slow process and 70 C the density at mid-rail exceeds 3 uV/rtHz (``doc/crossings.rst``). The bench prints
+each block's share with the input at mid-rail, and at ff_hot, the noisiest corner, the input stage carries
+80.1 % of the noise power, the summing load 19.5 %, the output stage 0.3 %, the bias 0.1 % and the gain
+network less than 0.01 % (``noise`` bench of the same run). Each device of the flat extraction is booked to
+its block by matching it to a device of the schematic.
 
 The loop gain and phase at the five corners are plotted below, from the ``ac`` bench of the same run.
 
@@ -289,9 +289,9 @@ below, from the ``wake`` bench of the same run.
 
 .. image:: plots/wake.png
 
-In the ``wake`` bench of the same run, every bias line is within 1 % of its settled level at least 21.5 us
-before ``init`` falls at ss_cold, where ``vqr`` is the last, and at least 40.6 us at tt, sf and fs, but not at
-ff_hot. There ``vqn`` sits about 1.6 % above its
+In the ``wake`` bench of the same run, every bias line is within 1 % of its settled level at least 42.8 us
+before ``init`` falls at ss_cold, where ``vqr`` is the last, 42.3 us at tt, 48.8 us at sf and 34.1 us at fs,
+where ``vqn`` is the last, but not at ff_hot. There ``vqn`` sits about 2.1 % above its
 settled level while ``init`` holds ``x``, so it enters its band only as ``init`` falls. This row of the
 project's own stands in ``signoff/pending``, and the output still settles before ``ready`` at every corner.
 
@@ -347,7 +347,7 @@ model and writes the card ``buffer_model.spice`` into its run folder. A top-leve
 ``pre_osdi buffer.osdi`` and includes that card, which defines ``buffer`` on the model.
 
 The table below compares the model, with the card that the ``model`` bench fits at the corner, with the
-transistors in the loop of the ``ac`` bench, from the ``model`` bench of the CI run of commit d11aee0. The
+transistors in the loop of the ``ac`` bench, from the ``model`` bench of the CI run of commit 862359c. The
 transistor figures are those of the amplifier extracted, in the loop of the ``ac`` bench with the gain
 network's S_unity.
 
@@ -362,41 +362,41 @@ network's S_unity.
      - sf
      - fs
    * - GBW, model / transistors (kHz)
-     - 8.57 / 8.48
-     - 7.09 / 7.02
-     - 9.41 / 9.26
-     - 8.60 / 8.50
-     - 8.51 / 8.42
+     - 8.35 / 8.30
+     - 7.07 / 7.02
+     - 8.84 / 8.74
+     - 8.37 / 8.32
+     - 8.28 / 8.23
    * - GBW error of the model (%)
-     - 1.11
+     - 0.59
+     - 0.63
      - 1.07
-     - 1.65
-     - 1.11
-     - 1.13
+     - 0.59
+     - 0.61
    * - DC loop gain, model / transistors (dB)
      - 82.6 / 82.2
      - 87.5 / 87.3
-     - 73.6 / 73.1
-     - 82.8 / 82.5
-     - 82.2 / 81.7
+     - 72.9 / 72.4
+     - 82.8 / 82.6
+     - 82.2 / 81.8
    * - Phase margin, model / transistors (deg)
-     - 68.0 / 67.5
-     - 72.1 / 71.7
-     - 65.9 / 65.4
-     - 68.1 / 67.7
-     - 68.1 / 67.6
+     - 66.3 / 65.7
+     - 70.5 / 70.2
+     - 64.4 / 63.7
+     - 66.4 / 65.9
+     - 66.4 / 65.8
    * - Supply current, model / transistors (nA)
-     - 113.9 / 113.8
-     - 85.6 / 85.6
-     - 158.3 / 158.0
-     - 114.8 / 114.7
-     - 113.6 / 113.6
+     - 111.8 / 111.7
+     - 86.0 / 86.0
+     - 150.7 / 150.3
+     - 112.6 / 112.5
+     - 111.5 / 111.4
    * - Slew rate of the model, 10 to 90 % of a 0.1 V to vdda - 0.1 V step (V/ms)
-     - 10.7
-     - 7.43
-     - 13.4
-     - 10.7
      - 10.6
+     - 7.56
+     - 12.8
+     - 10.6
+     - 10.5
    * - Nulling resistor ``rz`` from the extracted units (MOhm)
      - 1.50
      - 1.99
@@ -410,31 +410,31 @@ network's S_unity.
      - sf
      - fs
    * - From the expression
-     - 136.3
-     - 121.4
-     - 141.0
-     - 136.9
-     - 135.1
+     - 133.9
+     - 122.0
+     - 133.7
+     - 134.5
+     - 132.7
    * - From ``.ac``
-     - 135.6
-     - 121.4
-     - 135.4
-     - 136.1
-     - 134.4
+     - 133.2
+     - 121.9
+     - 128.1
+     - 133.6
+     - 131.9
    * - From ``.noise``
-     - 135.6
-     - 121.4
-     - 135.2
-     - 136.1
-     - 134.4
+     - 133.1
+     - 121.9
+     - 127.9
+     - 133.6
+     - 131.9
    * - Spread (%)
-     - 0.51
-     - 0.01
-     - 4.30
-     - 0.61
-     - 0.51
+     - 0.58
+     - 0.06
+     - 4.52
+     - 0.67
+     - 0.58
 
-At ff_hot the expression reads 4.3 % high, because the recycling sinks sit near 4 UT and take part of the
+At ff_hot the expression reads 4.5 % high, because the recycling sinks sit near 4 UT and take part of the
 signal current, which the expression counts in full. Long runs of the model (an ECG-like input of 5 s, a DC
 sweep and a slow sine) are made by ``make records`` outside CI and recorded in ``doc/records.rst``. The model
 is linear apart from its slew and output limits, so those records show the model's behaviour and the
@@ -451,7 +451,7 @@ cycle, drops the request in every state, wakes back to back and resets in each s
 unknown output after reset. With ``eeg_req`` it changes the setting at every half cycle of a wake-up in both
 directions, from a cycle before ``en_req`` to three cycles after ``ready``, and after ``ready``, back to back,
 while ``en`` is low and at 800 seeded random times. Both are benches of the sign-off, and the table below
-gives their figures from the CI run of commit d11aee0.
+gives their figures from the CI run of commit 862359c.
 
 .. list-table::
    :header-rows: 1
@@ -491,7 +491,7 @@ one table that the script checks against the schematic, and with no general rout
 configuration of kind analog in ``signoff/`` that runs the kit's DRC deck, LVS, the extraction (capacitance
 only) and one row on the block alone at the five corners, from a bench that loads the block with its next
 stage. The table below gives each block's size and row, from ``signoff run`` on its configuration at commit
-d11aee0 (its CI run). ``level_down`` is one cell that the macro uses twice.
+862359c (its CI run). ``level_down`` is one cell that the macro uses twice.
 
 .. list-table::
    :header-rows: 1
@@ -506,9 +506,9 @@ d11aee0 (its CI run). ``level_down`` is one cell that the macro uses twice.
      - transconductance into held summing nodes, at least 70 nS
      - 128.2 nS (ss_cold) to 142.1 nS (fs)
    * - ``fc_load``
-     - 70.7 x 35.1 um, 2481 um2
+     - 70.7 x 39.9 um, 2820 um2
      - output resistance at ``x``, at least 1.43 GOhm
-     - 0.77 GOhm (ff_hot, missed) to 3.46 GOhm (ss_cold)
+     - 0.77 GOhm (ff_hot, missed) to 3.47 GOhm (ss_cold)
    * - ``classab_out``
      - 64.6 x 39.9 um, 2578 um2
      - output stage transconductance at 40 kHz, at least 1.26 uS
@@ -516,7 +516,7 @@ d11aee0 (its CI run). ``level_down`` is one cell that the macro uses twice.
    * - ``bias_mirror``
      - 230.6 x 132.6 um, 30572 um2
      - start-up of the slowest line from ``en``, at most 102 us
-     - 69.6 us (sf) to 122.0 us (ff_hot, missed)
+     - 73.2 us (sf) to 121.9 us (ff_hot, missed)
    * - ``level_down``
      - 9.5 x 10.6 um, 101 um2
      - power-down leakage at ff_hot, at most 0.5 nA
@@ -524,7 +524,7 @@ d11aee0 (its CI run). ``level_down`` is one cell that the macro uses twice.
 
 Every block passes DRC and LVS. The two missed rows stand in ``signoff/pending`` with their reasons, each out
 of reach after three recorded attempts: at ff_hot ``x`` sits 13 mV below its window, so the summing load's
-cascode and the recycling sink under it are not saturated, and ``vqn`` sits 1.6 % above its settled level
+cascode and the recycling sink under it are not saturated, and ``vqn`` sits 2.1 % above its settled level
 through ``init``. An ``x`` raised by an output NMOS of two units in series met the first row (1.69 GOhm at
 ff_hot) but cut the least gain over the input range from 43.5 to 34.8 dB there, in ``signoff run`` on a
 working copy with every block extracted (``signoff/attempts/fc_load_rout_gohm_3.txt``), so it was not kept.
@@ -560,7 +560,7 @@ of about 0.13 uA. The macro is 250.48 x 253.425 um (63478 um2). Its pins are in 
 
 ``layout/write_lef.py`` writes the abstract ``build/lef/buffer_core.lef`` from the GDS: the size, each pin with
 its layer and shape from the pin shapes and labels, and on each metal from Metal1 to TopMetal1 an
-obstruction of the whole box but the pins. ``signoff run signoff/macro.toml`` in the CI run of commit d11aee0 passes DRC
+obstruction of the whole box but the pins. ``signoff run signoff/macro.toml`` in the CI run of commit 862359c passes DRC
 and LVS of the whole macro (every device of the five cells against ``spice/buffer_core.spice``), the extraction
 and the check of the LEF, and the rows below, each on the whole extracted macro at the five corners, with the gain network beside
 it as its schematic in the unity setting.
@@ -575,42 +575,42 @@ it as its schematic in the unity setting.
      - Greatest
    * - DC open-loop gain (dB)
      - at least 50
-     - 73.1 (ff_hot)
+     - 72.4 (ff_hot)
      - 87.3 (ss_cold)
    * - Unity-gain frequency (kHz)
      - at least 4
      - 7.02 (ss_cold)
-     - 9.26 (ff_hot)
+     - 8.74 (ff_hot)
    * - Phase margin (deg)
      - at least 55
-     - 65.4 (ff_hot)
-     - 71.7 (ss_cold)
+     - 63.7 (ff_hot)
+     - 70.2 (ss_cold)
    * - Output within 1 % after the rise of ``en`` (us)
      - at most 400
-     - 291.9 (tt)
-     - 306.1 (ss_cold)
+     - 292.7 (tt)
+     - 305.0 (ss_cold)
    * - ``ready`` after the rise of ``en`` (us)
      - at most 400
-     - 365.78 (ff_hot)
+     - 365.73 (tt)
      - 365.82 (ss_cold)
    * - ``ready`` after the output settled (us)
      - at least 0
-     - 59.7 (ss_cold)
-     - 73.9 (tt)
+     - 60.8 (ss_cold)
+     - 73.0 (tt)
    * - An edge of ``init``: left on ``x``, ``gp``, ``inp`` after its spike (mV)
      - at most 2
-     - 1.04, 0.81, 0.007 (ss_cold)
-     - 1.59, 1.50, 0.013 (ff_hot)
+     - 1.03, 0.74, 0.007 (ss_cold)
+     - 1.61, 1.50, 0.014 (ff_hot)
    * - An edge of ``en``: left on ``x``, ``gp``, ``inp`` after its spike (mV)
      - at most 2
-     - 0.65, 0.56, 0.011 (ss_cold)
-     - 1.19, 0.77, 0.015 (ff_hot)
+     - 0.67, 0.55, 0.010 (ss_cold)
+     - 1.28, 0.75, 0.017 (ff_hot)
 
 The ``coupling`` bench steps ``en`` or ``init`` by 10 mV in 5 ns at the operating point and scales the
 response to the full 1.2 V edge. Within the first microsecond the spike on ``x`` and ``gp`` reaches 38 mV for
 an edge of ``init`` and 15 mV for one of ``en`` at ff_hot, which the loop takes back; what is left from 2 to
 40 us is the figure above, against the 2 mV budget of the reset errors. The extracted coupling capacitances
-at ff_hot are 1.64 fF from ``init`` to ``x``, 0.88 fF from ``init_ab`` to ``gp``, 0.71 fF from ``en`` to
+at ff_hot are 1.70 fF from ``init`` to ``x``, 0.88 fF from ``init_ab`` to ``gp``, 0.71 fF from ``en`` to
 ``x``, 0.61 fF from ``init`` to ``gp`` and 0.44 fF from ``en_ab`` to ``x``; no control line couples to
 ``inp`` or ``inn``. The macro is shown below.
 

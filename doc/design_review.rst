@@ -328,6 +328,11 @@ same commit, unless another run is named.
      - medium
      - The fault names ``gbw_settling_khz``, 5 kHz at every corner, the GBW of the settling budget.
      - Caught in the fault run of the same sign-off run.
+   * - M6
+     - The benches' reference sink drew 6 % too much at ff_hot and hid 3.005 uV/rtHz of input noise.
+     - low
+     - A cascode sink within 0.4 %, and the summing load's mirror at 200 um2.
+     - ``noise``: 2.61 to 2.92 uV/rtHz (CI run of commit 862359c).
 
 
 6 Review of the assembled macro

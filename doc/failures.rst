@@ -68,7 +68,10 @@ Each note gives what was seen, its cause and the fix. The runs named are the blo
    tail of 5.0 vbp units, 2.922 for 5.2 units and 2.921 for a mirror of 20u/10u. The mirror MPM1 and MPM2
    is now 20u/10u (200 um2), which needs no current and keeps fc_load within the height of its row. The
    ``noise`` bench gives 2.921 uV/rtHz at ff_hot (``signoff sim`` at commit ce65afd), at a cost of 1.8 deg of
-   phase margin there. At slow process and 70 C the density still exceeds 3 uV/rtHz (``doc/crossings.rst``).
+   phase margin there. It moves the listed misses by less than a tenth: vqn sits 4.47 mV above its level
+   through init at ff_hot against 4.34 mV before (``wake`` with the same sink, band 2.2 mV), x's window in
+   the gain setting reads -34.1 against -34.5 mV, and the output resistance of ``fc_load`` 0.765 against
+   0.77 GOhm. At slow process and 70 C the density still exceeds 3 uV/rtHz (``doc/crossings.rst``).
 
 2 Output stage
 --------------
@@ -352,7 +355,9 @@ Each note gives what was seen, its cause and the fix. The runs named are the blo
    sign-off's 30 minutes with them, against 2.5 minutes for 300 us with 0.6u. After a transient operating
    point at sf the mirror gate stands 10 % below its level and settles within 50 us, before the first
    ``en``. A DC sweep gives the corner's iref within 0.4 % from 0.24 V to 0.64 V at the five corners, and
-   the ``wake`` bench holds the pin current within 1 % (row ``iref_sink_err_pct``).
+   the ``wake`` bench holds the pin current within 1 % (row ``iref_sink_err_pct``). The block bench
+   ``bias.sp`` had its own plain mirror, which drew 6.36 nA at ff_hot, and now takes the same sink from
+   ``benches/include/harness.spice`` (6.01 nA).
 
 5 Model and logic
 -----------------

@@ -42,6 +42,8 @@ ROWS = {
     "noise_100hz_uv":           ("Input noise density at 100 Hz, input at mid-rail", TRANSISTORS),
     "model_gbw_err_pct":        ("Model GBW against the transistors", "model and transistors"),
     "model_gbw_khz":            ("Model unity-gain frequency", "model"),
+    "noise_corners_uv":         ("Input noise density at 100 Hz, input at mid-rail, every corner", TRANSISTORS),
+    "iref_sink_err_pct":        ("Current of the benches' reference sink against iref", TRANSISTORS),
     "seq_failures":             ("Sequencer bench failures", "logic (Icarus)"),
     "seq_checks":               ("Sequencer bench checks", "logic (Icarus)"),
     "flow_setup_slack_ns":      ("Sequencer setup slack, slow and fast", "routed layout"),

@@ -32,19 +32,11 @@ cin_a  init_a  0 0.2p
 cin_ab init_ab 0 0.2p
 
 *------------------------------------------------------------------------------
-* reference current: NMOS mirror of the bench
+* reference current: the cascode sink of the sign-off benches
 *------------------------------------------------------------------------------
-iref   vdda   nref {iref}
-* four in series, so the pin sits at vbp with little gain error from DIBL
-xnref1 nref   nref nr1 0 sg13_lv_nmos w=1u l=10u
-xnref2 nr1    nref nr2 0 sg13_lv_nmos w=1u l=10u
-xnref3 nr2    nref nr3 0 sg13_lv_nmos w=1u l=10u
-xnref4 nr3    nref 0   0 sg13_lv_nmos w=1u l=10u
+.include ../include/harness.spice
 vmref  iref   ipin 0
-xnsnk1 ipin   nref ns1 0 sg13_lv_nmos w=1u l=10u
-xnsnk2 ns1    nref ns2 0 sg13_lv_nmos w=1u l=10u
-xnsnk3 ns2    nref ns3 0 sg13_lv_nmos w=1u l=10u
-xnsnk4 ns3    nref 0   0 sg13_lv_nmos w=1u l=10u
+xref   ipin   0 vddd iref_sink
 
 *------------------------------------------------------------------------------
 * device under test and loads

@@ -1,13 +1,12 @@
 # Bulk-driven rail-to-rail buffer on IHP SG13G2
 
 A hard-macro unity-gain buffer for the ECG path of a wearable chip, for a 0.55 to 0.65 V analog rail, with a
-second setting of gain 10 about the chip's reference `vcm` for EEG levels. At 0.6 V and 27 C it draws 68.5 nW
-and wakes from power-down with its output settled within 292 us and ready at 366 us, under a small sequencer in
+second setting of gain 10 about the chip's reference `vcm` for EEG levels. At 0.6 V and 27 C it draws 67.2 nW
+and wakes from power-down with its output settled within 293 us and ready at 366 us, under a small sequencer in
 the 1.2 V domain, so that the front end can be duty-cycled between heartbeats (figures of the CI run of commit
-d11aee0, transistors of the amplifier extracted from its layout). Its
-input stage drives sg13_lv PMOS pairs at their n-wells, split 1:2:2, and recycles their scaled currents through
-cross-connected NMOS mirrors into a folded cascode, which raises the weak bulk transconductance without added
-current. A class-AB output with a quasi-floating PMOS gate drives 5 pF, compensated by a Miller capacitor with
+862359c, transistors of the amplifier extracted from its layout). Its input stage drives sg13_lv PMOS pairs
+at their n-wells, split 1:2:2, and recycles their scaled currents through cross-connected NMOS mirrors into a
+folded cascode, which raises the weak bulk transconductance without added current. A class-AB output with a quasi-floating PMOS gate drives 5 pF, compensated by a Miller capacitor with
 a nulling resistor. Every block is a hand-written SPICE subcircuit on the kit's devices, drawn from the kit's
 PCells and signed off on its own. The macro is drawn: `layout/buffer_core.py` places the five cells, joins them on
 planned tracks inside a supply ring and puts its eight pins on the edge, 250.5 x 253.4 um, and `layout/write_lef.py`
@@ -40,9 +39,9 @@ schematic cell, not drawn yet, and its wires to the amplifier are estimated load
 The first stage has Gm = (3K + 2) gmb1, with gmb1 the bulk transconductance of the unit input device at 2.4 nA
 and K the gain of each recycling mirror (derived in `spice/bd_input.spice`). The `model` bench takes it three
 ways at each corner, from the expression with the simulated gmb1 and K, from `.ac` and from `.noise`, and they
-agree within 0.6 % at tt (136.3, 135.6 and 135.6 nS, amplifier extracted, CI run of commit d11aee0). Planting a
+agree within 0.6 % at tt (133.9, 133.2 and 133.1 nS, amplifier extracted, CI run of commit 862359c). Planting a
 swap of the two injection wells turns the expression into (3K - 2) gmb1, and the planted fault
-`swapped_injection_wells` then takes the loop's GBW to 4.21 kHz at ss_cold, below the 5 kHz on which the
+`swapped_injection_wells` then takes the loop's GBW to 4.17 kHz at ss_cold, below the 5 kHz on which the
 settling before `ready` is budgeted (row `gbw_settling_khz`, its fault run in the same sign-off run).
 
 The output's PMOS gate `gp` takes its DC level from `vqp` through a pseudo-resistor whose gate sits on `vqr`,
@@ -57,23 +56,28 @@ capacitor on `en_a` or `en_ab` and then trimmed by its replica.
 The datasheet, `doc/datasheet.rst`, gives every row of the specification with its least, typical and greatest
 figure over the corners, the wake-up timing, the model's agreement with the transistors and the sequencer's
 figures, each from a named run. Its table and plots are written by `make datasheet` from the folder of a
-`signoff run`. All figures there come from the CI run of commit d11aee0, with the amplifier `buffer_core`
+`signoff run`. All figures there come from the CI run of commit 862359c, with the amplifier `buffer_core`
 extracted from its layout (capacitance only) and the gain network as its schematic. `signoff/macro.toml` signs
 off the drawn amplifier as one: DRC and LVS of the whole, the extraction, the LEF, the loop's gain, GBW and
 phase margin, the wake-up's three times, and what an edge of `en` or `init` leaves on `x`, `gp` and the input
-wells (at most 1.59 mV, against the 2 mV of the reset errors' budget, at ff_hot).
+wells (at most 1.61 mV, against the 2 mV of the reset errors' budget, at ff_hot).
 
 Every row of the specification is met at each of the five corners, with S_unity of the gain network in the
 loop. The open items are listed in `signoff/pending`. Three rows of the project's own miss at ff_hot and are
 out of reach after their recorded attempts: the start-up row of the buffer and the start-up row of the drawn
-`bias_mirror`, because `vqn` sits 1.6 % above its settled level through `init`, and the output resistance of
-the drawn `fc_load`, because `x` sits 13 mV below its window. Raising `x` met that row but cost the input range
-9 dB at the same corner (`signoff/attempts/fc_load_rout_gohm_3.txt`). Both stretch rows are met at every
-corner, with 2.94 uV/rtHz of noise (input at mid-rail) and 44.5 dB of least gain over the input range at
-ff_hot. The noise density rises toward the upper end of the input range. The phase
-margin is 65.4 deg or more at every corner and 66.5 deg or more in every one of 30 mismatch samples, the power
-is 73.3 nW or less in every one of the 30 samples at tt, and the output settles at least 59.7 us before
-`ready` at every corner. Rows of the project's own hold the two at 60 deg and 40 us. Every planted fault is
+`bias_mirror`, because `vqn` sits 2.1 % above its settled level through `init`, and the output resistance of
+the drawn `fc_load`, because `x` sits 13 mV below its window in the block bench (17 mV in the `ac` bench).
+Raising `x` met that row but cost the input range 9 dB at the same corner
+(`signoff/attempts/fc_load_rout_gohm_3.txt`). Both stretch rows are met at every corner, with 2.92 uV/rtHz of
+noise (input at mid-rail) and 44.2 dB of least gain over the input range at ff_hot, and the row
+`noise_corners_uv` of the project's own holds the same 3 uV/rtHz at every corner. The noise density rises
+toward the upper end of the input range, to 3.19 uV/rtHz with the input at `vdda` - 0.1 V at ff_hot, and at
+slow process and 70 C it exceeds 3 uV/rtHz (`doc/crossings.rst`). The phase margin is 63.7 deg or more at
+every corner and 63.1 deg or more in every one of 30 mismatch samples, the power is 72.1 nW or less in every
+one of the 30 samples at tt, and the output settles at least 60.8 us before `ready` at every corner. Rows of
+the project's own hold the two at 60 deg and 40 us. Every bench draws `iref` through the cascode NMOS sink of
+`benches/include/harness.spice`, which the row `iref_sink_err_pct` holds within 1 % of the corner's value
+(-0.32 to 0.22 %). Every planted fault is
 caught: `swapped_injection_wells` and `inverted_recycling_ratio` in the circuit's transistor rows,
 `miller_cap_long_side` (the Miller capacitor drawn ten times too long) in the model's GBW,
 `swapped_injection_taps` in the layout's LVS, `ready_early` in the sequencer's testbench and
@@ -84,27 +88,23 @@ The rows of the gain setting, from the same run, are below. Each is a row of the
 
 | Row | Limit | Least | Greatest |
 |---|---|---|---|
-| `eeg_gain_db`, closed-loop gain at 10 Hz | 19.9 to 20.1 dB | 19.913 dB (ff_hot) | 19.972 dB (ss_cold) |
-| `eeg_gain_mismatch_db`, the same over 30 samples at tt | 19.9 to 20.1 dB | 19.903 dB | 20.009 dB |
-| `eeg_band_hz`, -3 dB frequency | at least 400 Hz | 851 Hz (ss_cold) | 1138 Hz (ff_hot) |
-| `eeg_pm_deg`, loop broken between `fb` and `inn` | at least 55 deg | 85.2 deg (tt) | 86.4 deg (ff_hot) |
-| `eeg_x_margin_mv`, window of `x` at the edges of the range | at least 0 mV | -30.4 mV (ff_hot, missed) | 66.8 mV (sf) |
-| `eeg_power_nw`, at tt with `inp` at `vcm` | at most 75 nW | 68.4 nW | |
-| `eeg_switch_us`, change of setting settled | at most 2500 us | 833.5 us (tt) | 1323.0 us (ff_hot) |
-| `eeg_switch_margin_us`, `ready` after the settled output | at least 0 us | 84.5 us (fs) | 95.7 us (ss_cold) |
-| `eeg_wake_us`, wake-up in the setting settled | at most 2500 us | 971.7 us (fs) | 1586.3 us (ff_hot) |
-| `eeg_wake_ready_us`, `ready` after `en` | at most 2500 us | 2258.3 us | 2258.3 us |
-| `eeg_wake_margin_us`, `ready` after the settled output | at least 0 us | 672.0 us (ff_hot) | 1286.6 us (fs) |
-| `eeg_offset_mv`, input-referred, sigma of 30 samples at tt | at most 10 mV | 3.32 mV | |
+| `eeg_gain_db`, closed-loop gain at 10 Hz | 19.9 to 20.1 dB | 19.908 dB (ff_hot) | 19.972 dB (ss_cold) |
+| `eeg_gain_mismatch_db`, the same over 30 samples at tt | 19.9 to 20.1 dB | 19.903 dB | 19.994 dB |
+| `eeg_band_hz`, -3 dB frequency | at least 400 Hz | 858 Hz (ss_cold) | 1075 Hz (ff_hot) |
+| `eeg_pm_deg`, loop broken between `fb` and `inn` | at least 55 deg | 85.1 deg (tt) | 86.4 deg (ff_hot) |
+| `eeg_x_margin_mv`, window of `x` at the edges of the range | at least 0 mV | -34.2 mV (ff_hot, missed) | 68.1 mV (sf) |
+| `eeg_power_nw`, at tt with `inp` at `vcm` | at most 75 nW | 67.1 nW | |
+| `eeg_switch_us`, change of setting settled | at most 2500 us | 849.4 us (tt) | 1422.6 us (ff_hot) |
+| `eeg_switch_margin_us`, `ready` after the settled output | at least 0 us | 78.7 us (fs) | 100.1 us (ss_cold) |
+| `eeg_wake_us`, wake-up in the setting settled | at most 2500 us | 988.2 us (fs) | 1659.5 us (ff_hot) |
+| `eeg_wake_ready_us`, `ready` after `en` | at most 2500 us | 2258.2 us | 2258.3 us |
+| `eeg_wake_margin_us`, `ready` after the settled output | at least 0 us | 598.8 us (ff_hot) | 1270.1 us (fs) |
+| `eeg_offset_mv`, input-referred, sigma of 30 samples at tt | at most 10 mV | 2.34 mV | |
 
-In the CI run of commit d11aee0 the two stretch rows gave no figure at one corner each (noise at sf, the gain
-over the input range at ff_hot), because their first operating point in power-down did not converge with the
-gain network floating on `out`. With a first guess on `out` and `fb` (`doc/failures.rst`, 8.6) they give
-2.72 uV/rtHz at sf (input at mid-rail) and 44.5 dB at ff_hot (`signoff sim signoff/buffer.toml noise
---corner sf` and `cmr --corner ff_hot`); the other corners are from the CI run.
-
-The window of `x` misses at ff_hot, where `x` already sits 13 mV below it in the follower and the network's
-current comes out of MNO's share; it stands in `signoff/pending` (`doc/failures.rst`, 8.5).
+The window of `x` misses at ff_hot, where `x` already sits 17 mV below it in the follower and the network's
+current comes out of MNO's share; it stands in `signoff/pending` (`doc/failures.rst`, 8.5). At the crossing
+of fast process, 70 C and 0.55 V the gain of the setting is 19.899 dB, 0.001 dB outside its row
+(`doc/crossings.rst`, section 3), and that miss is listed there too.
 
 The loop benches (`ac`, `noise`, `cmr`) wake the buffer from power-down first, and search their operating point
 from the state that the wake-up reaches, because a search from the simulator's default start settled on
@@ -184,15 +184,15 @@ the pins, because `x`, `gp` and the bias lines run on Metal3 and Metal4 without 
 
 The load on `out` and the reference current may leave their nominal values within the ranges below, over
 which the wake-up rows of the specification (output within 1 % and `ready` within 400 us, `ready` no earlier)
-and its phase margin of 55 deg hold, from `make ranges` at commit e6dd459 (whole amplifier extracted).
+and its phase margin of 55 deg hold, from `make ranges` at commit 862359c (whole amplifier extracted).
 
 | Quantity | Range | Worst figures at the end of the range | Beyond it |
 |---|---|---|---|
-| Load capacitance on `out` | up to 10 pF, every corner | phase margin 59.1 deg (ff_hot), output settled at 341.1 us and 24.6 us before `ready` (ss_cold) | at 15 pF the phase margin is 53.9 deg (tt) and `ready` rises 1.1 us before the output settles (ss_cold) |
-| Reference current `iref` | 3 nA at ss_cold to 8 nA at ff_hot | at 3 nA output settled at 333.9 us, 31.8 us before `ready`; at 8 nA phase margin 64.7 deg | not run |
+| Load capacitance on `out` | up to 10 pF, every corner | phase margin 57.6 deg (ff_hot), output settled at 345.8 us and 20.0 us before `ready` (ss_cold) | at 15 pF the phase margin is 52.3 deg (tt) and `ready` rises 1.8 us before the output settles (ss_cold) |
+| Reference current `iref` | 3 nA at ss_cold to 8 nA at ff_hot | at 3 nA output settled at 332.8 us, 33.0 us before `ready`; at 8 nA phase margin 62.9 deg | not run |
 
 The project's own margins, 60 deg of phase margin and 40 us from the settled output to `ready`, hold up to
-7.5 pF (62.1 deg at ff_hot, 47.5 us at fs) and from 3.5 nA; at 3 nA the output settles 31.8 us before `ready`.
+7.5 pF (60.5 deg at ff_hot, 40.1 us at fs) and from 3.5 nA; at 3 nA the output settles 33.0 us before `ready`.
 
 ## 5 Files
 
